@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics clean
+.PHONY: all netlists schematics logic regular clean
 
-all: netlists
+all: netlists logic
 
 # -----------------------------------------------------------------------------
 # Netlists from the xschem schematics
@@ -21,6 +21,25 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Trim logic for d_cosim
+# -----------------------------------------------------------------------------
+
+LOGIC := rtl/ldo_trim.sv rtl/ldo_trim_cosim.sv
+
+logic: build/logic/ldo_trim_cosim.vvp
+
+build/logic/ldo_trim_cosim.vvp: $(LOGIC)
+	@mkdir -p build/logic
+	iverilog -g2012 -s ldo_trim_cosim -o $@ $(LOGIC)
+
+# -----------------------------------------------------------------------------
+# Generated sources
+# -----------------------------------------------------------------------------
+
+regular: tools/gen_regular.py
+	$(PYTHON) tools/gen_regular.py cells/src
 
 # Schematics are typed out from the cell descriptions
 schematics: $(wildcard cells/src/*.cell) tools/schgen.py

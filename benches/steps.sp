@@ -1,0 +1,62 @@
+* steps bench: VOUT at every trim code
+* -----------------------------------------------------------------------------
+* steps.sp  VOUT of the analog part at all 32 codes
+* -----------------------------------------------------------------------------
+
+.include ../spice/ldo_analog.spice
+
+.param iload=1m
+.param t_code=8u t_first=30u
+
+* -----------------------------------------------------------------------------
+* Supplies and references
+* -----------------------------------------------------------------------------
+
+Vvin    vin 0 pwl(0 0 1u {vdd})
+Vvddl   vddl_src 0 {vddl}
+Rvddl   vddl_src vddl 2
+Vvref   vref_src 0 1.1
+Rvref   vref_src vref 10k
+Vtref   tref_src 0 1.2
+Rtref   tref_src tref 10k
+Ven     en_src 0 pwl(0 0 2u 0 2.001u {vddl})
+Ren     en_src en 100
+Vstrb   strb 0 0
+
+* -----------------------------------------------------------------------------
+* Code counter: bit k toggles every 2^k code periods, 1 ns edges
+* -----------------------------------------------------------------------------
+
+Vc0     c0_src 0 pulse(0 {vddl} {t_first} 1n 1n {t_code - 1n} {2 * t_code})
+Vc1     c1_src 0 pulse(0 {vddl} {t_first + t_code} 1n 1n {2 * t_code - 1n} {4 * t_code})
+Vc2     c2_src 0 pulse(0 {vddl} {t_first + 3 * t_code} 1n 1n {4 * t_code - 1n} {8 * t_code})
+Vc3     c3_src 0 pulse(0 {vddl} {t_first + 7 * t_code} 1n 1n {8 * t_code - 1n} {16 * t_code})
+Vc4     c4_src 0 pulse(0 {vddl} {t_first + 15 * t_code} 1n 1n {16 * t_code - 1n} {32 * t_code})
+Rc0     c0_src c0 100
+Rc1     c1_src c1 100
+Rc2     c2_src c2 100
+Rc3     c3_src c3 100
+Rc4     c4_src c4 100
+
+* -----------------------------------------------------------------------------
+* Regulator, rail capacitance and load
+* -----------------------------------------------------------------------------
+
+xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp ldo_analog
+xrail   vout 0 cap_cmim w=258u l=258u
+xcmpload cmp 0 cap_cmim w=7u l=7u
+Bload   vout 0 i={iload} * tanh(max(v(vout), 0) / 0.1)
+
+.control
+save v(vout)
+tran 20n 290u
+let code = 0
+while code < 32
+  let t_end = 30u + (code + 1) * 8u - 10n
+  let t_start = t_end - 1u
+  meas tran vout_now avg v(vout) from=$&t_start to=$&t_end
+  echo "vout_code$&code = $&vout_now"
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+* -----------------------------------------------------------------------------
+* ldo_analog.spice  analog part of the regulator
+* -----------------------------------------------------------------------------
+
+* Logic inputs (EN, CODE, STRB) and the CMP output are VDDL levels. VS is the
+* output sense node, joined to VOUT at the load; the 100 pF rail capacitance
+* is the user's.
+
+.subckt ldo_analog VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2 CODE1
++ CODE0 STRB CMP
+
+* -----------------------------------------------------------------------------
+* Enable and bias
+* -----------------------------------------------------------------------------
+
+xlevel_en   VDDL VIN VSS EN ENH ENHB ldo_levelup
+xbias       VIN VSS ENH ENHB NB PB ldo_bias
+
+* -----------------------------------------------------------------------------
+* Regulation loop
+* -----------------------------------------------------------------------------
+
+xcore       VIN VSS VREF FB VS Y SENSE ENH ENHB NB PB ldo_core
+xpass       VIN Y VOUT SENSE ldo_pass
+
+* -----------------------------------------------------------------------------
+* Divider and tap selection
+* -----------------------------------------------------------------------------
+
+xdivider    VS VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++           T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 ldo_divider
+xlevel_c0   VDDL VIN VSS CODE0 C0 CB0 ldo_levelup
+xlevel_c1   VDDL VIN VSS CODE1 C1 CB1 ldo_levelup
+xlevel_c2   VDDL VIN VSS CODE2 C2 CB2 ldo_levelup
+xlevel_c3   VDDL VIN VSS CODE3 C3 CB3 ldo_levelup
+xlevel_c4   VDDL VIN VSS CODE4 C4 CB4 ldo_levelup
+xtapmux     VS VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++           T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++           C0 C1 C2 C3 C4 CB0 CB1 CB2 CB3 CB4 FB ldo_tapmux
+
+* -----------------------------------------------------------------------------
+* Trim comparator
+* -----------------------------------------------------------------------------
+
+xcomparator VIN VDDL VSS VOUT TRIM_REF STRB CMP ldo_comparator
+
+.ends ldo_analog
