@@ -8,10 +8,10 @@
 
 .param rsrc_out = 5
 .param rsrc_ref = 10k
-.param vlo      = -20m
-.param vhi      = 20m
-.param nlead    = 10
-.param nramp    = 80
+.param vlo      = -12m
+.param vhi      = 12m
+.param nlead    = 8
+.param nramp    = 24
 
 Vvin   vin    0      {vdd}
 Vvddl  vddl_s 0      {vddl}
@@ -38,6 +38,13 @@ Xdut   vin vddl 0 inp inm strb out ldo_comparator
 Xloadn load out 0    0    sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 Xloadp load out vddl vddl sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 
+* The latches are bistable, so the operating point is guided to the state
+* with the strobe low and OUT low, or it may fail and leave them metastable.
+.nodeset v(xdut.strbb)={vddl} v(xdut.strbl)=0 v(xdut.lsb)={vdd} v(xdut.ls)=0
+.nodeset v(xdut.clkb)={vdd} v(xdut.clk)=0 v(xdut.doneb)={vdd} v(xdut.done)=0
+.nodeset v(xdut.clkib)={vdd} v(xdut.clki)=0 v(xdut.xp)={vdd} v(xdut.xm)={vdd}
+.nodeset v(xdut.sp)=0 v(xdut.sm)=0 v(xdut.q)=0 v(xdut.qb)={vdd} v(out)=0
+
 * -----------------------------------------------------------------------------
 * Trip search
 * -----------------------------------------------------------------------------
@@ -46,28 +53,32 @@ Xloadp load out vddl vddl sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 set num_threads=1
 save v(out) v(strb) v(vddl)
 
-* Each pass ramps INP across the window [lo, hi] over ramp strobes, after lead
-* strobes at lo that bring the input filters to their periodic state. The trip
-* is the INP level midway between the last low and the first high decision,
-* each decision sampled 5 ns before its strobe falls. Values that outlive a
-* pass are kept in shell variables, since every tran opens a new plot.
+* Four passes ramp INP across a window [lo, hi], one step of the ramp for each
+* strobe, after lead strobes at lo that bring the input filters to their
+* periodic state: coarse (1 mV steps), medium (0.1 mV), fine (10 uV), and fine
+* again with both inputs driven stiffly. The trip is the INP level midway
+* between the last low and the first high decision, each decision sampled
+* 5 ns before its strobe falls. Each next window allows for the lag of the
+* ramp behind the comparator's input filter, up to 1.1 us, and a window that
+* misses the trip is moved and run again. Values that outlive a pass are kept
+* in shell variables, since every tran opens a new plot.
 
-set lead   = 10
-set lo     = -20e-3
-set hi     = 20e-3
-set ramp   = 80
+set lead   = 8
+set lo     = -12e-3
+set hi     = 12e-3
+set ramp   = 24
 set pass   = 1
 set tries  = 0
 set failed = 0
 
-while $pass < 4
+while $pass < 5
   alterparam vlo   = $lo
   alterparam vhi   = $hi
   alterparam nramp = $ramp
   alterparam nlead = $lead
-  if $pass = 3
-    alterparam rsrc_out = 1m
-    alterparam rsrc_ref = 1m
+  if $pass = 4
+    alterparam rsrc_out = 1
+    alterparam rsrc_ref = 1
   end
   reset
   let tstop = ($lead + $ramp + 1) * 1e-6
@@ -102,7 +113,7 @@ while $pass < 4
     let k = k + 1
   end
 
-  * window missed: move it and run the pass again
+  * window missed
   let width = $hi - $lo
   let shift = 0
   if first < 0
@@ -133,8 +144,8 @@ while $pass < 4
   let trip = $lo + width / $ramp * first
   echo "comparator: pass $pass trip $&trip V, window $lo to $hi V"
 
-  * decision delay at the first high decision of the coarse pass
-  if $pass = 1
+  * delay of the first high decision of the fine pass, the slowest one
+  if $pass = 3
     let tedge   = ($lead + first + 0.4) * 1e-6
     let tstrobe = -1
     let tdecide = -1
@@ -146,22 +157,31 @@ while $pass < 4
     end
     let delay = (tdecide - tstrobe) * 1e9
     set decision_ns = $&delay
-  end
-  if $pass = 2
     set offset = $&trip
   end
-  if $pass = 3
+  if $pass = 4
     set stiff = $&trip
   end
 
-  * next window in steps of 10 uV, wider below the coarse trip to cover the
-  * lag of the coarse ramp behind the input filter
-  let lo = trip - 0.4e-3
-  let hi = trip + 0.4e-3
-  if $pass = 1
-    let lo = trip - 1.6e-3
+  * next window
+  if $pass = 4
+    break
   end
-  let ramp = (hi - lo) / 10e-6
+  if $pass = 1
+    let lo   = trip - 2.2e-3
+    let hi   = trip - 0.3e-3
+    let ramp = 19
+  end
+  if $pass = 2
+    let lo   = trip - 0.25e-3
+    let hi   = trip
+    let ramp = 25
+  end
+  if $pass = 3
+    let lo   = trip - 0.1e-3
+    let hi   = trip + 0.1e-3
+    let ramp = 20
+  end
   set lo   = $&lo
   set hi   = $&hi
   set ramp = $&ramp

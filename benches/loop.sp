@@ -12,14 +12,14 @@
 * Supplies and references
 * -----------------------------------------------------------------------------
 
-Vvin    vin 0 {vdd}
+Vvin    vin 0 dc {vdd} pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2
 Rtref   tref_src tref 10k
-Ven     en_src 0 {vddl}
+Ven     en_src 0 dc {vddl} pwl(0 0 2u 0 2.001u {vddl})
 Ren     en_src en 100
 Vstrb   strb 0 0
 Vcode4  c4 0 {vddl}
@@ -35,12 +35,10 @@ Vcode0  c0 0 0
 xdut    vin 0 vddl vout vs vref tref en c4 c3 c2 c1 c0 strb cmp ldo_analog
 xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
-Bload   vout 0 i={iload} * tanh(max(v(vout), 0) / 0.1)
+Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 Vprobe  vout vs dc 0 ac {probe_v}
 Iprobe  0 vs dc 0 ac {probe_i}
 
-* The start-up flag is bistable at DC; it is low once the regulator runs.
-.nodeset v(vout)=1.2 v(xdut.xcore.su)=0 v(xdut.xcore.a)=0
 
 .control
 ac dec 40 100 1g
@@ -50,7 +48,5 @@ alterparam probe_i=1
 reset
 ac dec 40 100 1g
 wrdata loop_current.txt v(vout) i(vprobe)
-op
-print v(vout) v(xdut.xcore.su) v(xdut.y)
 .endc
 .end

@@ -45,7 +45,7 @@ Rc4     c4_src c4 100
 xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp ldo_analog
 xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
-Bload   vout 0 i={iload} * tanh(max(v(vout), 0) / 0.1)
+Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 
 .control
 save v(vout)

@@ -44,9 +44,10 @@ Voc0    oc0 0 0
 xdut    vin 0 vout vddl vref tref en rst_n clk ovr oc4 oc3 oc2 oc1 oc0
 +       done code4 code3 code2 code1 code0 devcoreldo
 xrail   vout 0 cap_cmim w=258u l=258u
-* The load follows VOUT below 0.2 V, as a real sink would, so that the rail
-* is not driven negative before the pass device turns on.
-Bload   vout 0 i={iload} * tanh(max(v(vout), 0) / 0.1)
+* The load fades out below 0.2 V, as a real sink would. It must not pull the
+* rail below ground before the pass device turns on: the kit's rppd model
+* fails numerically under a forward-biased body.
+Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 
 .control
 save v(vout) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -4,10 +4,18 @@
 
 * Logic inputs (EN, CODE, STRB) and the CMP output are VDDL levels. VS is the
 * output sense node, joined to VOUT at the load; the 100 pF rail capacitance
-* is the user's.
+* is the user's. ldo_analog_open leaves the joints of the three inner loops
+* open for the probe benches (stage 1 to stage 2, the follower's shunt gate,
+* the sense current); ldo_analog closes them.
 
 .subckt ldo_analog VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2 CODE1
 + CODE0 STRB CMP
+xopen VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2 CODE1 CODE0 STRB CMP
++ X X NF NF SENSE SENSE ldo_analog_open
+.ends ldo_analog
+
+.subckt ldo_analog_open VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2
++ CODE1 CODE0 STRB CMP XO XG NFD NFG SENSEP SENSEC
 
 * -----------------------------------------------------------------------------
 * Enable and bias
@@ -20,8 +28,8 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * Regulation loop
 * -----------------------------------------------------------------------------
 
-xcore       VIN VSS VREF FB VS Y SENSE ENH ENHB NB PB ldo_core
-xpass       VIN Y VOUT SENSE ldo_pass
+xcore       VIN VSS VREF FB VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
+xpass       VIN Y VOUT SENSEP ldo_pass
 
 * -----------------------------------------------------------------------------
 * Divider and tap selection
@@ -44,4 +52,4 @@ xtapmux     VS VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 
 xcomparator VIN VDDL VSS VOUT TRIM_REF STRB CMP ldo_comparator
 
-.ends ldo_analog
+.ends ldo_analog_open

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# acrun.py  small-signal bench run from a settled transient
+# -----------------------------------------------------------------------------
+"""Usage: acrun.py DECK [--tian]
+
+Runs DECK in two ngspice passes inside $SIGNOFF_DIR. The first pass replaces
+the deck's control block by a start-up transient and saves every node
+voltage at its end; the second runs the deck as written, with those voltages
+as .nodeset lines, so that its operating point is the regulating one. The
+regulator's latches and start-up loops defeat ngspice's own operating-point
+search. With --tian the loop gain of Tian's probe is reduced to its phase
+margin from loop_voltage.txt and loop_current.txt.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+SETTLE = "tran 20n 60u"
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                    r"no such vector|is not available or has zero length")
+
+
+def deck_text(path):
+    """The deck with its .include paths made absolute and its title line kept."""
+    folder = path.resolve().parent
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""(?i)^(\.include\s+)["']?([^"'\s]+)["']?\s*$""", line)
+        if match and not os.path.isabs(match[2]):
+            line = f'{match[1]}"{folder / match[2]}"'
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def split_control(text):
+    """(circuit, control block): the deck without its .control block and .end, and that block."""
+    match = re.search(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?", text)
+    if not match:
+        raise measure.MeasureError("the deck has no .control block")
+    circuit = (text[:match.start()] + text[match.end():])
+    circuit = re.sub(r"(?im)^\.end\s*$", "", circuit)
+    return circuit, match[0]
+
+
+def run(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        raise measure.MeasureError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return log
+
+
+def main(argv):
+    if not argv or argv[0].startswith("-") or set(argv[1:]) - {"--tian"}:
+        raise measure.MeasureError(__doc__)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    # The header comes last: its .param lines must win over the deck's defaults.
+    header = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    title, _, body = deck_text(Path(argv[0])).partition("\n")
+    circuit, control = split_control(body)
+
+    settle = folder / "settle.ic"
+    run("settle", f"{title}\n{circuit}{header}.control\n{SETTLE}\nwrnodev {settle}\n.endc\n.end\n", folder)
+    nodesets = [line.replace(".ic ", ".nodeset ", 1) for line in settle.read_text().splitlines()
+                if line.startswith(".ic ") and "nan" not in line.lower()]
+    if not nodesets:
+        raise measure.MeasureError("the settling transient saved no node voltage")
+
+    log = run("small_signal", f"{title}\n{circuit}{header}" + "\n".join(nodesets) + f"\n{control}.end\n", folder)
+    for line in log.splitlines():
+        if re.match(rf"^\s*\w+\s*=\s*{measure.NUMBER}\s*$", line):
+            print(line.strip())
+    if "--tian" in argv:
+        gains = measure.tian(measure._pairs(measure.read_columns(folder / "loop_voltage.txt")),
+                             measure._pairs(measure.read_columns(folder / "loop_current.txt")))
+        pm, crossover = measure.margin(gains)
+        print(f"pm_deg = {pm:.6g}")
+        print(f"crossover_hz = {crossover:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (measure.MeasureError, OSError, KeyError) as error:
+        print(f"acrun.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+* inner bench: loop of stage 2, the follower and C_C, opened at the stage-2 gate
+* -----------------------------------------------------------------------------
+* inner.sp  inner loop gain by Tian's probe at the stage-2 gate
+* -----------------------------------------------------------------------------
+
+.include ../spice/ldo_analog.spice
+
+.param iload=1m
+.param probe_v=1 probe_i=0
+
+* -----------------------------------------------------------------------------
+* Supplies and references
+* -----------------------------------------------------------------------------
+
+Vvin    vin 0 dc {vdd} pwl(0 0 1u {vdd})
+Vvddl   vddl_src 0 {vddl}
+Rvddl   vddl_src vddl 2
+Vvref   vref_src 0 1.1
+Rvref   vref_src vref 10k
+Vtref   tref_src 0 1.2
+Rtref   tref_src tref 10k
+Ven     en_src 0 dc {vddl} pwl(0 0 2u 0 2.001u {vddl})
+Ren     en_src en 100
+Vstrb   strb 0 0
+Vcode4  c4 0 {vddl}
+Vcode3  c3 0 0
+Vcode2  c2 0 0
+Vcode1  c1 0 0
+Vcode0  c0 0 0
+
+* -----------------------------------------------------------------------------
+* Regulator, the inner loop opened between X and the stage-2 gate
+* -----------------------------------------------------------------------------
+
+xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp xo xg nf nf sense sense
++       ldo_analog_open
+xrail   vout 0 cap_cmim w=258u l=258u
+xcmpload cmp 0 cap_cmim w=7u l=7u
+Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
+Vprobe  xo xg dc 0 ac {probe_v}
+Iprobe  0 xg dc 0 ac {probe_i}
+
+
+.control
+ac dec 40 1k 10g
+wrdata loop_voltage.txt v(xo) i(vprobe)
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 40 1k 10g
+wrdata loop_current.txt v(xo) i(vprobe)
+.endc
+.end
