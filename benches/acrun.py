@@ -85,6 +85,7 @@ def main(argv):
         pm, crossover = measure.margin(gains)
         print(f"pm_deg = {pm:.6g}")
         print(f"crossover_hz = {crossover:.6g}")
+        print(f"gain_max_db = {measure.max_gain_db(gains):.6g}")
 
 
 if __name__ == "__main__":

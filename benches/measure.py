@@ -99,7 +99,14 @@ def tian(voltage_run, current_run):
 
 
 def margin(gains):
-    """Phase margin in degrees at the first crossing of unity, and the crossover frequency."""
+    """Phase margin in degrees and the crossover frequency, at the first crossing of unity.
+
+    A loop whose gain stays under unity at every frequency has no crossover and
+    cannot ring; it is given a margin of 180 degrees and a crossover of 0 Hz.
+    A gain that never falls under unity is an error.
+    """
+    if all(abs(gain) < 1 for _, gain in gains):
+        return 180.0, 0.0
     for (f1, t1), (f2, t2) in zip(gains, gains[1:]):
         if abs(t1) >= 1 > abs(t2):
             fraction = math.log(abs(t1)) / (math.log(abs(t1)) - math.log(abs(t2)))
@@ -107,7 +114,11 @@ def margin(gains):
             phase = math.degrees(math.atan2(t1.imag, t1.real)) * (1 - fraction) \
                 + math.degrees(math.atan2(t2.imag, t2.real)) * fraction
             return 180.0 + _wrap(phase), frequency
-    raise MeasureError("the loop gain never crosses unity")
+    raise MeasureError("the loop gain never falls under unity")
+
+
+def max_gain_db(gains):
+    return 20 * math.log10(max(abs(gain) for _, gain in gains))
 
 
 def _wrap(phase):
@@ -133,8 +144,9 @@ def main(argv):
     if len(argv) == 2 and argv[0] == "steps":
         figures = steps(read_codes(Path(argv[1]).read_text()))
     elif len(argv) == 3 and argv[0] == "tian":
-        pm, crossover = margin(tian(_pairs(read_columns(argv[1])), _pairs(read_columns(argv[2]))))
-        figures = {"pm_deg": pm, "crossover_hz": crossover}
+        gains = tian(_pairs(read_columns(argv[1])), _pairs(read_columns(argv[2])))
+        pm, crossover = margin(gains)
+        figures = {"pm_deg": pm, "crossover_hz": crossover, "gain_max_db": max_gain_db(gains)}
     else:
         raise MeasureError(__doc__)
     for name, value in figures.items():
