@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics logic regular clean
+.PHONY: all netlists schematics logic regular deps test trim signoff clean
 
 all: netlists logic
 
@@ -46,6 +46,26 @@ schematics: $(wildcard cells/src/*.cell) tools/schgen.py
 	for source in cells/src/*.cell; do \
 		$(PYTHON) tools/schgen.py $$source cells/$$(basename $$source .cell).sch || exit 1; \
 	done
+
+# -----------------------------------------------------------------------------
+# Main job and tests
+# -----------------------------------------------------------------------------
+
+# pytest is the only package the tests import
+deps:
+	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+
+# trim search of the whole circuit at the typical corner
+trim: netlists logic
+	signoff sim signoff/devcoreldo.toml trim --corner tt
+
+test: deps logic
+	$(PYTHON) -m pytest -q tests/measure
+	bash tests/logic/run.sh
+
+# whole sign-off, as CI runs it
+signoff: netlists logic
+	signoff run signoff/devcoreldo.toml
 
 clean:
 	rm -rf build

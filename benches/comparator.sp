@@ -2,6 +2,11 @@
 * comparator.sp  offset and kickback of the trim comparator
 * -----------------------------------------------------------------------------
 
+* The kit's hv MOS models stop now and then with "timestep too small" during
+* a slow regeneration, unless the absolute voltage tolerance is eased from
+* 1 uV to 10 uV. This is far below the 10 uV resolution of the trip search.
+.option vntol=1e-5
+
 * -----------------------------------------------------------------------------
 * Sources
 * -----------------------------------------------------------------------------

@@ -17,6 +17,9 @@
 Vvin    vin 0 pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
+* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
+* for the decoupling that every logic supply pin has.
+xvddl_decap vddl 0 cap_cmim w=26u l=26u
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2
@@ -37,7 +40,7 @@ Vcode0  c0 0 0
 xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp ldo_analog
 xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
-Bload   vout 0 i={iload} * tanh(max(v(vout), 0) / 0.1)
+Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 
 * ngspice stopped with "timestep too small" a few us after EN, during the
 * start-up of the regulator, at some step limits with the default trtol of 7

@@ -20,6 +20,9 @@
 Vvin    vin 0 pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
+* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
+* for the decoupling that every logic supply pin has.
+xvddl_decap vddl 0 cap_cmim w=26u l=26u
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2
@@ -41,11 +44,11 @@ xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp ldo_analog
 xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
 
-* The sink follows VOUT below 0.2 V, so that the rail is not driven negative
-* before the pass device turns on.
+* The load fades out below 0.2 V, as a real sink would, so that the rail is
+* not pulled below ground before the pass device turns on.
 Vsink   sink 0 pwl(0 {i_low} {t_up} {i_low} {t_up + t_edge} {i_high}
 +                  {t_down} {i_high} {t_down + t_edge} {i_low})
-Bload   vout 0 i=v(sink) * tanh(max(v(vout), 0) / 0.1)
+Bload   vout 0 i=v(sink) * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 
 * ngspice stopped with "timestep too small" a few us after EN, during the
 * start-up of the regulator, at some step limits with the default trtol of 7
@@ -58,8 +61,6 @@ let t_before = $&t_up - 1u
 let t_hold   = $&t_down - 1u
 let t_ring   = $&t_down - 5u
 let t_tail   = $&t_stop - 5u
-let t_rise   = $&t_up + $&t_edge
-let t_fall   = $&t_down + $&t_edge
 
 * -----------------------------------------------------------------------------
 * 0.1 to 10 mA and back

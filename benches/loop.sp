@@ -15,6 +15,9 @@
 Vvin    vin 0 dc {vdd} pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
+* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
+* for the decoupling that every logic supply pin has.
+xvddl_decap vddl 0 cap_cmim w=26u l=26u
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2
@@ -41,6 +44,9 @@ Iprobe  0 vs dc 0 ac {probe_i}
 
 
 .control
+op
+let tail_headroom = v(xdut.xopen.xcore.t) - @n.xdut.xopen.xcore.xmt1.nsg13_hv_nmos[vdss]
+echo "tail_headroom_v = $&tail_headroom"
 ac dec 40 100 1g
 wrdata loop_voltage.txt v(vout) i(vprobe)
 alterparam probe_v=0

@@ -44,28 +44,27 @@ def run(bench, circuit, folder, renames=None):
 
 
 # -----------------------------------------------------------------------------
-# psrr: RC low-pass at 300 kHz, then a gain, on a drifting output
+# psrr: RC low-pass at 300 kHz from VIN, then a gain
 # -----------------------------------------------------------------------------
 
-def psrr_circuit(gain, level=1.19):
+def psrr_circuit(gain, level=1.2):
     return f"""
-Vvin    vin_dc 0 pwl(0 0 1u {{vdd}})
-Vripple vin vin_dc sin(0 {{ripple}} {{f_ripple}} {{t_ripple}})
+Vvin    vin 0 dc {{vdd}} ac 1
 Rlow    vin low 1k
 Clow    low 0 530.516p
-Vdrift  drift 0 pwl(0 {level} 90u {level + 0.02})
-Eout    vout drift low vin_dc {gain}
+Vlevel  level 0 {level}
+Vquiet  quiet 0 {{vdd}}
+Eout    vout level low quiet {gain}
 Ey      xdut.xopen.y 0 low 0 0.9
 """
 
 
-@pytest.mark.parametrize("gain", [0.05, 0.005])
+@pytest.mark.parametrize("gain", [0.05, 0.005, 2])
 def test_psrr_known_network(tmp_path, gain):
     low_pass = 1 / math.sqrt(1 + (100e3 / 300e3) ** 2)
     figures = run("psrr", psrr_circuit(gain), tmp_path)
-    assert figures["psrr_100k_db"] == pytest.approx(-20 * math.log10(gain * low_pass), abs=0.05)
+    assert figures["psrr_100k_db"] == pytest.approx(-20 * math.log10(gain * low_pass), abs=0.02)
     assert figures["vy_vin_100k"] == pytest.approx(0.9 * low_pass, abs=0.002)
-    assert figures["ripple_in_mv"] == pytest.approx(20, abs=0.01)
 
 
 def test_psrr_out_of_regulation(tmp_path):

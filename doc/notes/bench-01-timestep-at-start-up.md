@@ -10,4 +10,4 @@ The failure depends on the step limit and not on any one circuit change. With th
 
 ## Fix
 
-Each transient testbench sets `.option trtol=1` (the ngspice default is 7), so that the step stays short through the event. With it the ring-check start-up ran at step limits of 5, 10 and 20 ns, the iq and startup cases at 20 ns, and the psrr case at 5 and 10 ns. Backward Euler (`maxord=1`) also ran, but it is not used because its numerical damping would hide ringing in the load-step and ring figures.
+Each transient testbench sets `.option trtol=1` (the ngspice default is 7), so that the step stays short through the event. With it the ring-check start-up ran at step limits of 5, 10 and 20 ns, the iq and startup cases at 20 ns, and the psrr case at 5 and 10 ns. Backward Euler (`maxord=1`) also ran, but it is not used because its numerical damping would hide ringing in the load-step and ring figures. The testbenches also carry the 1 pF decoupling on VDDL that the other testbenches use.
