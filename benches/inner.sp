@@ -44,6 +44,10 @@ Vprobe  xo xg dc 0 ac {probe_v}
 Iprobe  0 xg dc 0 ac {probe_i}
 
 
+* ngspice stopped with "timestep too small" a few us after EN, during the
+* start-up of the regulator, at some step limits with the default trtol of 7
+.option trtol=1
+
 .control
 ac dec 40 1k 10g
 wrdata loop_voltage.txt v(xo) i(vprobe)

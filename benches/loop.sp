@@ -43,6 +43,10 @@ Vprobe  vout vs dc 0 ac {probe_v}
 Iprobe  0 vs dc 0 ac {probe_i}
 
 
+* ngspice stopped with "timestep too small" a few us after EN, during the
+* start-up of the regulator, at some step limits with the default trtol of 7
+.option trtol=1
+
 .control
 op
 let tail_headroom = v(xdut.xopen.xcore.t) - @n.xdut.xopen.xcore.xmt1.nsg13_hv_nmos[vdss]

@@ -50,6 +50,10 @@ xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
 Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)
 
+* ngspice stopped with "timestep too small" a few us after EN, during the
+* start-up of the regulator, at some step limits with the default trtol of 7
+.option trtol=1
+
 .control
 save v(vout)
 tran 20n 290u
