@@ -30,6 +30,7 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 
 xcore       VIN VSS VREF FB VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
 xpass       VIN Y VOUT SENSEP ldo_pass
+xdroop      VIN VSS VS Y XO ENHB NB PB ldo_droop
 
 * -----------------------------------------------------------------------------
 * Divider and tap selection
