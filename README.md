@@ -17,6 +17,11 @@ mirror and a coupling capacitor, so no standing current enters the first stage.
 A 1:480 sense copy of the pass device adds load-proportional bias to the
 detector, the follower, stage 2 and the tail of stage 1.
 
+A separate droop path (ldo_droop) compares VS with its own average over about
+4 us. When VS falls some 40 mV below that average on a load step, it pulls the
+pass gate down and pushes current into X until stage 2 has taken the load over.
+In regulation only its 5 pF capacitor from VS to Y takes part in the loops.
+
 A 5-bit successive-approximation search, written in SystemVerilog, trims VOUT
 once after enable against TRIM_REF with a StrongARM comparator and holds its
 code until reset. An override pin applies a tester code instead.
