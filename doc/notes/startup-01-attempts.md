@@ -1,4 +1,4 @@
-# Start-up time and peak: three attempts
+# Start-up time and peak: attempts
 
 The start-up rows (startup: within 2% at most 20 us after enable; startup_peak: at most 5% over the final value) are still missed. All figures are from the startup bench on the schematic at tt.
 
@@ -14,6 +14,10 @@ With the stage-1 tail at 0.1 uA plus 1/12 of the sense current, and stage 2 able
 
 The surge at enable through C_K was removed (note core-11). With VIN first the peak fell to 3.8% at 12 kOhm. Settling still takes 30 to 39 us, and with EN before the VIN ramp VOUT still reaches VIN (peak 36.8%).
 
+## Attempt 4: soft start and a tail boost
+
+The amplifier's reference now ramps after the hold through 1.2 MOhm and 2.1 pF (2.5 us), and the stage-1 tail gains 1 uA while FB is more than 125 mV low or more than about 47 mV high. The feed-forward and detector source clamps were moved into their own wells, so that they discharge SP and SD quickly after a VIN ramp, and the switch that ties Z2 to DZ during the hold was widened (note core-11). At tt the worst settling time fell to 21.8 us and the 120 Ohm cases settle in 15.9 and 19.7 us with no peak, while the 12 kOhm cases still peak at 10.5% (VIN first) and 29.7% (EN first). A 4 uA boost gave 37% at 12 kOhm, and a boost on both sides without the soft start gave a relaxation between the two windows.
+
 ## Cause left
 
-The slow path slews Y at its tail current over C_C, about 7 mV/us at light load. After the hold, Y needs 15 to 20 us to travel from VIN to the threshold of the pass device. Once the pass device conducts, VOUT rises at about 0.3 V/us, and Y cannot rise the 0.1 V that would stop it before VOUT reaches VIN. The next design step is a boost of the stage-1 tail outside an error window at FB, in both directions, with a pre-bias of Y near the threshold of the pass device at the end of the hold.
+At 12 kOhm the soft-start ramp is nearly over by the time Y has travelled from VIN to the threshold of the pass device, so VOUT catches up with the ramp in a single step and overshoots before stage 1, at its light-load tail current, can lift Y again. The next design step is to start the ramp only once the pass device conducts, or to pre-bias Y near its threshold at the end of the hold.
