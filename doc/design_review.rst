@@ -24,7 +24,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-1
      - A slow-path zero above crossover: stage 1 at 4 uA per side puts f_z near 8 MHz against an f_c of 1.75 MHz at 0.1 mA, a double integrator at crossover.
      - fatal
-     - Stage 1 runs at tens of nA (40 nA tail, 1/60 of the sense current added), so f_z stays well under f_c.
+     - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, so f_z = gm1/C_T stays under f_c at 0.1 mA.
      - Runs: loop at five loads and every corner. The table of f_c, f_z and pole positions from block runs is not made yet.
    * - DR-2
      - The plan's zero and four poles at 2.5 f_c leave no margin.
@@ -34,7 +34,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-3
      - Y held to ground by the inner loop leaves PSRR near 12 dB at 100 kHz.
      - serious
-     - C_ps (18 pF) from VIN into a common-gate device makes Y follow VIN.
+     - C_ps (29 pF) from VIN into a common-gate device at 2.5 uA makes Y follow VIN, and the stage-1 tail tracks the load for loop gain at 100 kHz. The row is still missed (psrr_100k in the pending list).
      - Runs: psrr, printing vy_vin_100k beside psrr_100k_db.
    * - DR-4
      - A follower at 7 uA cannot drive 25 pF at the inner-loop crossover.
@@ -49,7 +49,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-6
      - Start-up overshoots to VIN, or does not start within 20 us.
      - serious
-     - Start-up assist into X with an enable hold and a pre-biased X; the detector bounds the ramp.
+     - Start-up assist into X, an enable hold with a pre-biased X and Z2 tied to its diode, a soft start of the amplifier's reference, and a stage-1 tail boost outside an error window at FB. The start-up rows are still missed at 12 kOhm.
      - Runs: startup at 12 kOhm and 120 Ohm, EN after VIN and EN before a 0.1 us ramp, with the peak as a project row.
    * - DR-7
      - A reset with EN high never reruns the search.
@@ -70,7 +70,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
      - The detector cannot slew Y through C_C.
      - fatal
      - The follower's sink limits the fall of F, so C_C lets go of X once the detector current exceeds it.
-     - Runs: loadstep, saving V(X), V(Y), V(F) and the detector current. The phase times are not written up yet.
+     - Runs: loadstep, saving V(X), V(Y), V(F) and the detector current. The three phases' times at tt are in the design note on the phases of the load step.
    * - DR-11
      - The detector's lead is too narrow at 5 uA against 4 uA per side.
      - serious
@@ -79,7 +79,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-12
      - Tail tracking empties the stage-1 tail at ss_cold, 10 mA.
      - serious
-     - Tail tracking limited to 1/60 of the sense current.
+     - Tail tracking at 1/12 of the sense current, with the pair at a W/L of 10 and a sense diode eight times wider, so that the tail sink saturates with room to spare.
      - Runs: loop prints tail_headroom_v (project row, 0.15 V at 10 mA).
    * - DR-13
      - Model mismatch runs could fill CI.
@@ -89,7 +89,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - R2-1
      - A 0.1 to 10 mA step at ss_cold: once C_C is released the follower takes X back before the load has finished ramping.
      - serious
-     - Not fixed. The start-up assist acts as a large-signal path only beyond 125 mV of FB error.
+     - Fixed by a droop path: VS is compared with its own 4 us average, a pre-biased mirror pulls Y down, a push into X hands the hold to stage 2, and 5 pF from VS to Y damps the two integrators. It is held off for 25 us after enable.
      - Runs: loadstep at every corner.
    * - R2-2
      - Mismatch of the detector and feed-forward standing currents in the stage-1 mirror exceeds the trim range.
@@ -99,10 +99,15 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - R2-3
      - A load release at VIN 1.8 V drives VOUT towards VIN for microseconds.
      - serious
-     - A release overshoot limit is set as a project row; the fast turn-off path is not built.
+     - A release overshoot row is set (120 mV at VIN 1.8 V). An over-voltage clamp on FB was tried and not kept (limit cycle through C_C); the row is still missed.
      - Runs: loadstep (overshoot_mv).
    * - R2-4
      - EN falling mid-search lets the search finish on a false code.
      - serious
      - EN low before TRIM_DONE abandons the search and restores code 16; the next EN rise restarts it. RST_N must be held low until VIN is up.
      - Icarus test ``tests/logic/tb_ldo_trim.sv`` (EN fall after every edge of the search).
+
+2. Changes after the review
+===========================
+
+The droop path, the soft start and the stage-1 tail boost were added after the review, and they change the architecture. They have not had a review of their own yet; the pending list keeps this as an open item.
