@@ -18,9 +18,14 @@ A 1:480 sense copy of the pass device adds load-proportional bias to the
 detector, the follower, stage 2 and the tail of stage 1.
 
 A separate droop path (ldo_droop) compares VS with its own average over about
-4 us. When VS falls some 40 mV below that average on a load step, it pulls the
+4 us. When VS falls some 20 to 30 mV below that average on a load step, it pulls the
 pass gate down and pushes current into X until stage 2 has taken the load over.
 In regulation only its 5 pF capacitor from VS to Y takes part in the loops.
+
+After enable, the pass gate and X are held for about 4 us while the bias
+settles, and the amplifier's reference then ramps from 0 V to VREF through an
+RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than 125 mV low or
+about 47 mV high, so that the slow path slews faster outside that window.
 
 A 5-bit successive-approximation search, written in SystemVerilog, trims VOUT
 once after enable against TRIM_REF with a StrongARM comparator and holds its
@@ -34,8 +39,9 @@ code until reset. An override pin applies a tester code instead.
  EN ─[ldo_levelup]─► constant-gm   stage 1 ─► X ─► stage 2 ─► Y ─► M_pass ─► VOUT ── 100 pF
                    bias          ▲   ▲     ▲                  │       │ 1:480
                                  │   │  C_C ◄─ F ◄─ follower ◄┘       └─► SENSE ─► tracking bias
-                            VREF FB  C_K ◄─ Z2 ◄─ mirror ◄─ detector (C_T from VS)
+                  VREF ─RC─► VR  FB  C_K ◄─ Z2 ◄─ mirror ◄─ detector (C_T from VS)
                                  │                         ◄─ feed-forward (C_ps from VIN)
+                          ldo_droop: VS against its average ─► pull-down on Y, push into X
     ldo_tapmux ◄── ldo_divider (rppd, 32 taps) ◄── VS (output sense)
         ▲ code via 5 x ldo_levelup ◄── ldo_trim (SystemVerilog) ◄── CLK, RST_N, OVR, OVR_CODE
  TRIM_REF ──► RC ──► ldo_comparator (StrongARM on VIN) ◄── RC ◄── VOUT
