@@ -21,9 +21,9 @@
 Vvin   vin    0      {vdd}
 Vvddl  vddl_s 0      {vddl}
 Rvddl  vddl_s vddl   2
-* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
-* for the decoupling that every logic supply pin has.
-xvddl_decap vddl 0 cap_cmim w=26u l=26u
+* A stiff 2 Ohm feed with no capacitance stalls the time step; a capacitor stands
+* for the decoupling that every logic supply pin has (10 pF).
+xvddl_decap vddl 0 cap_cmim w=82u l=82u
 
 * TRIM_REF through its 10 kOhm feed
 Vref   ref_s  0      1.2

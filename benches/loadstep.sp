@@ -20,9 +20,9 @@
 Vvin    vin 0 pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
-* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
-* for the decoupling that every logic supply pin has.
-xvddl_decap vddl 0 cap_cmim w=26u l=26u
+* A stiff 2 Ohm feed with no capacitance stalls the time step; a capacitor stands
+* for the decoupling that every logic supply pin has (10 pF).
+xvddl_decap vddl 0 cap_cmim w=82u l=82u
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2

@@ -15,9 +15,9 @@
 Vvin    vin 0 pwl(0 0 1u {vdd})
 Vvddl   vddl_src 0 {vddl}
 Rvddl   vddl_src vddl 2
-* A stiff 2 Ohm feed with no capacitance stalls the time step; 1 pF stands
-* for the decoupling that every logic supply pin has.
-xvddl_decap vddl 0 cap_cmim w=26u l=26u
+* A stiff 2 Ohm feed with no capacitance stalls the time step; a capacitor stands
+* for the decoupling that every logic supply pin has (10 pF).
+xvddl_decap vddl 0 cap_cmim w=82u l=82u
 Vvref   vref_src 0 1.1
 Rvref   vref_src vref 10k
 Vtref   tref_src 0 1.2
@@ -27,14 +27,16 @@ Ren     en_src en 100
 Vstrb   strb 0 0
 
 * -----------------------------------------------------------------------------
-* Code counter: code n is held from t_first + n t_code, 1 ns edges
+* Code counter: code n is held from t_first + n t_code, 10 ns edges
 * -----------------------------------------------------------------------------
+* With 1 ns code edges ngspice stopped at ff_hot on a rising edge of CODE0;
+* 10 ns is still far inside a code step of 8 us.
 
-Vc0     c0_src 0 pulse(0 {vddl} {t_first + t_code} 1n 1n {t_code - 1n} {2 * t_code})
-Vc1     c1_src 0 pulse(0 {vddl} {t_first + 2 * t_code} 1n 1n {2 * t_code - 1n} {4 * t_code})
-Vc2     c2_src 0 pulse(0 {vddl} {t_first + 4 * t_code} 1n 1n {4 * t_code - 1n} {8 * t_code})
-Vc3     c3_src 0 pulse(0 {vddl} {t_first + 8 * t_code} 1n 1n {8 * t_code - 1n} {16 * t_code})
-Vc4     c4_src 0 pulse(0 {vddl} {t_first + 16 * t_code} 1n 1n {16 * t_code - 1n} {32 * t_code})
+Vc0     c0_src 0 pulse(0 {vddl} {t_first + t_code} 10n 10n {t_code - 10n} {2 * t_code})
+Vc1     c1_src 0 pulse(0 {vddl} {t_first + 2 * t_code} 10n 10n {2 * t_code - 10n} {4 * t_code})
+Vc2     c2_src 0 pulse(0 {vddl} {t_first + 4 * t_code} 10n 10n {4 * t_code - 10n} {8 * t_code})
+Vc3     c3_src 0 pulse(0 {vddl} {t_first + 8 * t_code} 10n 10n {8 * t_code - 10n} {16 * t_code})
+Vc4     c4_src 0 pulse(0 {vddl} {t_first + 16 * t_code} 10n 10n {16 * t_code - 10n} {32 * t_code})
 Rc0     c0_src c0 100
 Rc1     c1_src c1 100
 Rc2     c2_src c2 100
