@@ -5,7 +5,8 @@
 * The kit's hv MOS models stop now and then with "timestep too small" during
 * a slow regeneration, unless the absolute voltage tolerance is eased from
 * 1 uV to 10 uV. This is far below the 10 uV resolution of the trip search.
-.option vntol=1e-5
+* Four of 30 samples still stopped at a strobe until trtol was cut from 7 to 1.
+.option vntol=1e-5 trtol=1
 
 * -----------------------------------------------------------------------------
 * Sources

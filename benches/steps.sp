@@ -6,7 +6,13 @@
 .include ../spice/ldo_analog.spice
 
 .param iload=1m
-.param t_code=8u t_first=30u
+.param t_code=8u t_first=60u
+
+* Code 0 is read 66 us after EN, once the start-up and the droop path's hold
+* (25 us) are over; read at 36 us it sat 1.8 mV high.
+.csparam t_code  = {t_code}
+.csparam t_first = {t_first}
+.csparam t_stop  = {t_first + 33 * t_code}
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -58,10 +64,10 @@ Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 
 
 .control
 save v(vout)
-tran 20n 290u
+tran 20n $&t_stop
 let code = 0
 while code < 32
-  let t_end = 30u + (code + 1) * 8u - 10n
+  let t_end = $&t_first + (code + 1) * $&t_code - 10n
   let t_start = t_end - 1u
   meas tran vout_now avg v(vout) from=$&t_start to=$&t_end
   echo "vout_code$&code = $&vout_now"
