@@ -107,8 +107,9 @@ Two commands do all the set-up and work on a fresh machine:
 | tests/ | measurement tests, logic tests, test cases written here |
 | doc/ | design review and design notes |
 
-The generated files are cells/*.sch (tools/schgen.py, from cells/src) and
-cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py).
+The generated files are cells/*.sch (tools/schgen.py, from cells/src),
+cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py), and
+doc/loops.md (tools/loop_table.py, from the folder of a whole sign-off run).
 Everything else is hand-written.
 
 ## 6. Open items
