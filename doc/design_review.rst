@@ -25,12 +25,12 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
      - A slow-path zero above crossover: stage 1 at 4 uA per side puts f_z near 8 MHz against an f_c of 1.75 MHz at 0.1 mA, a double integrator at crossover.
      - fatal
      - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, so f_z = gm1/C_T stays under f_c at 0.1 mA.
-     - Runs: loop at five loads and every corner. The table of f_c, f_z and pole positions from block runs is not made yet.
+     - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins are typed out in ``doc/loops.md``. f_z and the individual pole positions are not extracted yet.
    * - DR-2
      - The plan's zero and four poles at 2.5 f_c leave no margin.
      - serious
      - Phase lost at f_c budgeted at 35 degrees.
-     - Runs: loop (phase_margin). The per-pole table is not made yet.
+     - Runs: loop (phase_margin), ``doc/loops.md``. The per-pole table is not made yet.
    * - DR-3
      - Y held to ground by the inner loop leaves PSRR near 12 dB at 100 kHz.
      - serious
@@ -74,7 +74,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-11
      - The detector's lead is too narrow at 5 uA against 4 uA per side.
      - serious
-     - Detector at 0.5 uA plus half the sense current, pair at tens of nA; its current no longer passes through stage 1.
+     - Detector at 0.5 uA plus half the sense current, pair on 0.1 uA plus 1/12 of the sense current; the detector current no longer passes through stage 1.
      - Runs: loop at 0.1 and 10 mA; iq.
    * - DR-12
      - Tail tracking empties the stage-1 tail at ss_cold, 10 mA.

@@ -49,7 +49,44 @@ code until reset. An override pin applies a tester code instead.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives, for every row that has a bench, the worst figure over
+the corners and loads at which the row is held. Every figure comes from the
+schematic, since no layout is drawn yet, and from the whole sign-off run of CI
+on 2026-12-25 (`.ci/run` on a clean clone of commit 7f62067, which ran
+`signoff run signoff/devcoreldo.toml` in 1928 s on 8 cores). The corners are
+tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot (VIN 1.8 V,
+100 C), each with the VIN that the row names. The verdict of that run was
+SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| VOUT after trim, tt | 1.182 to 1.218 V | 1.1942 V | tt, 1 mA, VIN 1.5 V | met |
+| VOUT after trim | 1.182 to 1.218 V | 1.1942 V | tt, 1 mA, VIN 1.5 V | met |
+| Smallest trim step | at least 4 mV | 4.79 mV | ss_cold, 1 mA | met |
+| Largest trim step | at most 7 mV | 6.34 mV | ff_hot, 1 mA | met |
+| Trim reversals | 0 | 0 | every corner | met |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 150 mV | 128.1 mV | ff_hot, VIN 1.5 V | met |
+| Phase margin, 0.1 to 10 mA | at least 45 deg | 74.9 deg | ff_hot, 1 mA | met |
+| Follower phase margin | at least 45 deg | 95.9 deg | ff_hot, 0.1 mA | met |
+| PSRR at 100 kHz, 10 mA | at least 20 dB | 7.3 dB | ff_hot, VIN 1.5 V | missed |
+| Quiescent current | at most 120 uA | 60.3 uA | tt | met |
+| Start-up to 2% | at most 20 us | 31.0 us | tt, 12 kOhm | missed |
+| Bias start-up | at most 5 us | 1.21 us | ss_cold, 0.1 us ramp | met |
+| Comparator offset sigma, 30 seeds | at most 2.5 mV | 1.11 mV | tt | met |
+| Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Inner-loop phase margin (project) | at least 45 deg | 56.4 deg | ff_hot, 0.1 mA | met |
+| Tracking-loop phase margin (project) | at least 45 deg | no crossover | every corner | met |
+| Stage-1 tail headroom at 10 mA (project) | at least 0.15 V | 0.165 V | ss_cold | met |
+| Start-up peak (project) | at most 5% | 38.9% | ff_hot, 12 kOhm | missed |
+| Ring ratio, 1 to 1.1 mA (project) | at most 0.3 | 0.022 | ss_cold | met |
+| Release overshoot, VIN 1.8 V (project) | at most 120 mV | 602.6 mV | ss_cold | missed |
+| Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | tt | met |
+| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1910 to 1.2018 V | tt, 10 mA | met |
+
+The rows of the model, the logic bench, the flow and the drawn core have no
+bench yet and stand in the pending list. The stretch rows are reported and not
+bound: undershoot 128.1 mV against 80 mV, PSRR 16.0 dB at tt against 30 dB.
+The crossovers of the four loops at each corner and load are in doc/loops.md.
 
 ## 3. Ports
 
@@ -115,7 +152,11 @@ Everything else is hand-written.
 ## 6. Open items
 
 Every row, part and fault of the specification that is not met or not built
-yet stands in `signoff/pending` with its best figure and the reason. Not built
-yet: the real-number model and its rows, the logic bench around the model, the
-OpenROAD flow and its slack rows, the drawn core and its rule rows, the four
-planted faults, and the table of loop poles from block runs.
+yet stands in `signoff/pending` with its figure and the reason, and CI prints
+that list. Four rows are built and still missed: PSRR at 100 kHz, the
+start-up time and peak at 12 kOhm, and the release overshoot. The attempts
+on each are kept in doc/notes. Not built yet: the real-number model and its
+rows, the logic bench around the model, the OpenROAD flow and its slack rows,
+the drawn core and its rule rows, the four planted faults, f_z and the pole
+positions of each loop, and a review of the paths added after the design
+review (droop path, soft start, tail boost).
