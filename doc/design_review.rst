@@ -24,7 +24,7 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
    * - DR-1
      - A slow-path zero above crossover: stage 1 at 4 uA per side puts f_z near 8 MHz against an f_c of 1.75 MHz at 0.1 mA, a double integrator at crossover.
      - fatal
-     - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, so f_z = gm1/C_T stays under f_c at 0.1 mA.
+     - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, sized so that f_z = gm1/C_T falls under f_c at 0.1 mA. f_z itself has not been extracted from a run.
      - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins are typed out in ``doc/loops.md``. f_z and the individual pole positions are not extracted yet.
    * - DR-2
      - The plan's zero and four poles at 2.5 f_c leave no margin.

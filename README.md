@@ -25,7 +25,8 @@ In regulation only its 5 pF capacitor from VS to Y takes part in the loops.
 After enable, the pass gate and X are held for about 4 us while the bias
 settles, and the amplifier's reference then ramps from 0 V to VREF through an
 RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than 125 mV low or
-about 47 mV high, so that the slow path slews faster outside that window.
+about 47 mV high (thresholds set by the W/L ratios of two weak-inversion
+pairs, not measured), so that the slow path slews faster outside that window.
 
 A 5-bit successive-approximation search, written in SystemVerilog, trims VOUT
 once after enable against TRIM_REF with a StrongARM comparator and holds its
