@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # acrun.py  small-signal bench run from a settled transient
 # -----------------------------------------------------------------------------
-"""Usage: acrun.py DECK [--tian]
+"""Usage: acrun.py DECK [--tian] [--gain-at FREQUENCY]
 
 Runs DECK in two ngspice passes inside $SIGNOFF_DIR. The first pass replaces
 the deck's control block by a start-up transient and saves every node
@@ -10,7 +10,9 @@ voltage at its end; the second runs the deck as written, with those voltages
 as .nodeset lines, so that its operating point is the regulating one. The
 regulator's latches and start-up loops defeat ngspice's own operating-point
 search. With --tian the loop gain of Tian's probe is reduced to its phase
-margin from loop_voltage.txt and loop_current.txt.
+margin from loop_voltage.txt and loop_current.txt; with --gain-at (in Hz,
+an SI suffix allowed) the same files give the loop gain's magnitude there,
+printed as loop_gain_FREQUENCY.
 """
 import os
 import re
@@ -59,13 +61,40 @@ def run(name, text, folder):
     return log
 
 
-def main(argv):
-    if not argv or argv[0].startswith("-") or set(argv[1:]) - {"--tian"}:
+SUFFIXES = {"": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def frequency_of(text):
+    """Hz from '100k', '1meg' or '2500'."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)(k|meg|g)?", text.lower())
+    if not match:
+        raise measure.MeasureError(f"'{text}' is not a frequency")
+    return float(match[1]) * SUFFIXES[match[2] or ""]
+
+
+def options(argv):
+    """(deck, tian, gain frequency text or None) from the command line."""
+    if not argv or argv[0].startswith("-"):
         raise measure.MeasureError(__doc__)
+    deck, rest, tian, gain_at = argv[0], list(argv[1:]), False, None
+    while rest:
+        word = rest.pop(0)
+        if word == "--tian":
+            tian = True
+        elif word == "--gain-at" and rest:
+            gain_at = rest.pop(0)
+            frequency_of(gain_at)
+        else:
+            raise measure.MeasureError(__doc__)
+    return deck, tian, gain_at
+
+
+def main(argv):
+    deck, tian, gain_at = options(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     # The header comes last: its .param lines must win over the deck's defaults.
     header = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{os.environ["SIGNOFF_HEADER"]}"\n'
-    title, _, body = deck_text(Path(argv[0])).partition("\n")
+    title, _, body = deck_text(Path(deck)).partition("\n")
     circuit, control = split_control(body)
 
     settle = folder / "settle.ic"
@@ -79,13 +108,16 @@ def main(argv):
     for line in log.splitlines():
         if re.match(rf"^\s*\w+\s*=\s*{measure.NUMBER}\s*$", line):
             print(line.strip())
-    if "--tian" in argv:
+    if tian or gain_at:
         gains = measure.tian(measure._pairs(measure.read_columns(folder / "loop_voltage.txt")),
                              measure._pairs(measure.read_columns(folder / "loop_current.txt")))
+    if tian:
         pm, crossover = measure.margin(gains)
         print(f"pm_deg = {pm:.6g}")
         print(f"crossover_hz = {crossover:.6g}")
         print(f"gain_max_db = {measure.max_gain_db(gains):.6g}")
+    if gain_at:
+        print(f"loop_gain_{gain_at} = {measure.gain_at(gains, frequency_of(gain_at)):.6g}")
 
 
 if __name__ == "__main__":

@@ -36,7 +36,7 @@ Vcode0  c0 0 0
 * -----------------------------------------------------------------------------
 
 xdut    vin 0 vddl vout vout vref tref en c4 c3 c2 c1 c0 strb cmp x x nfd nfg sense sense
-+       ldo_analog_open
++       fb fb ldo_analog_open
 xrail   vout 0 cap_cmim w=258u l=258u
 xcmpload cmp 0 cap_cmim w=7u l=7u
 Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 1e-4)

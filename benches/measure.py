@@ -117,6 +117,17 @@ def margin(gains):
     raise MeasureError("the loop gain never falls under unity")
 
 
+def gain_at(gains, frequency):
+    """Magnitude of the loop gain at a frequency inside the sweep, interpolated on log axes."""
+    for (f1, t1), (f2, t2) in zip(gains, gains[1:]):
+        if f1 <= frequency <= f2:
+            if abs(t1) == 0 or abs(t2) == 0:
+                raise MeasureError(f"no loop gain near {frequency:g} Hz")
+            fraction = math.log(frequency / f1) / math.log(f2 / f1)
+            return math.exp(math.log(abs(t1)) * (1 - fraction) + math.log(abs(t2)) * fraction)
+    raise MeasureError(f"{frequency:g} Hz lies outside the sweep")
+
+
 def max_gain_db(gains):
     return 20 * math.log10(max(abs(gain) for _, gain in gains))
 

@@ -6,16 +6,17 @@
 * output sense node, joined to VOUT at the load; the 100 pF rail capacitance
 * is the user's. ldo_analog_open leaves the joints of the three inner loops
 * open for the probe benches (stage 1 to stage 2, the follower's shunt gate,
-* the sense current); ldo_analog closes them.
+* the sense current), and the feedback line from the tap mux (FBT) to the
+* amplifier (FBC); ldo_analog closes them.
 
 .subckt ldo_analog VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2 CODE1
 + CODE0 STRB CMP
 xopen VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2 CODE1 CODE0 STRB CMP
-+ X X NF NF SENSE SENSE ldo_analog_open
++ X X NF NF SENSE SENSE FB FB ldo_analog_open
 .ends ldo_analog
 
 .subckt ldo_analog_open VIN VSS VDDL VOUT VS VREF TRIM_REF EN CODE4 CODE3 CODE2
-+ CODE1 CODE0 STRB CMP XO XG NFD NFG SENSEP SENSEC
++ CODE1 CODE0 STRB CMP XO XG NFD NFG SENSEP SENSEC FBT FBC
 
 * -----------------------------------------------------------------------------
 * Enable and bias
@@ -28,7 +29,7 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * Regulation loop
 * -----------------------------------------------------------------------------
 
-xcore       VIN VSS VREF FB VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
+xcore       VIN VSS VREF FBC VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
 xpass       VIN Y VOUT SENSEP ldo_pass
 xdroop      VIN VSS VS Y XO ENHB NB PB ldo_droop
 
@@ -45,7 +46,7 @@ xlevel_c3   VDDL VIN VSS CODE3 C3 CB3 ldo_levelup
 xlevel_c4   VDDL VIN VSS CODE4 C4 CB4 ldo_levelup
 xtapmux     VS VSS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 +           T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
-+           C0 C1 C2 C3 C4 CB0 CB1 CB2 CB3 CB4 FB ldo_tapmux
++           C0 C1 C2 C3 C4 CB0 CB1 CB2 CB3 CB4 FBT ldo_tapmux
 
 * -----------------------------------------------------------------------------
 * Trim comparator

@@ -4,11 +4,14 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 FIGURE = re.compile(r"(\w+)\s+=\s+(\S+)(?:\s.*)?")
 
 # Probes of the regulator's inner nodes that the synthetic circuits replace
@@ -47,30 +50,65 @@ def run(bench, circuit, folder, renames=None):
 # psrr: RC low-pass at 300 kHz from VIN, then a gain
 # -----------------------------------------------------------------------------
 
-def psrr_circuit(gain, level=1.2):
+def psrr_circuit(gain, level=1.2, y_open=1.1):
+    """A regulator with a one-pole loop of 20 at DC (pole 1 MHz) and a supply path through 300 kHz.
+
+    The pass gate follows VIN by 0.9 through the 300 kHz pole, plus y_open minus
+    0.9 of FB, which the bench holds at AC ground for its open figure.
+    """
     return f"""
-Vvin    vin 0 dc {{vdd}} ac 1
+Vvin    vin 0 dc {{vdd}} ac {{vin_ac}}
 Rlow    vin low 1k
 Clow    low 0 530.516p
 Vlevel  level 0 {level}
 Vquiet  quiet 0 {{vdd}}
-Eout    vout level low quiet {gain}
-Ey      xdut.xopen.y 0 low 0 0.9
+Gloop   vout 0 vs level 20m
+Gsupply 0 vout low quiet {{{gain} * 21m}}
+Rout    vout level 1k
+Cout    vout level 159.155p
+Vprobe  vout vs dc 0 ac {{probe_v}}
+Iprobe  0 vs dc 0 ac {{probe_i}}
+Rsense  vs 0 100meg
+Efbt    fbt 0 vs 0 1
+Lfb     fbt fbc {{fb_l}}
+Cfb     fbc 0 {{fb_c}}
+Ey      xdut.xopen.y 0 value={{0.9 * v(low) + ({y_open} - 0.9) * (v(low) - v(fbc))}}
 """
 
 
-@pytest.mark.parametrize("gain", [0.05, 0.005, 2])
-def test_psrr_known_network(tmp_path, gain):
-    low_pass = 1 / math.sqrt(1 + (100e3 / 300e3) ** 2)
-    figures = run("psrr", psrr_circuit(gain), tmp_path)
-    assert figures["psrr_100k_db"] == pytest.approx(-20 * math.log10(gain * low_pass), abs=0.02)
-    assert figures["vy_vin_100k"] == pytest.approx(0.9 * low_pass, abs=0.002)
+def psrr_answer(gain, y_open):
+    """Rejection in dB and |Y/VIN| with the loop closed, and the loop gain, at 100 kHz."""
+    jf = 1j * 1e5
+    low_pass = 1 / (1 + jf / 300e3)
+    loop = 20 / (1 + jf / 1e6)
+    vout = gain * 21e-3 * 1e3 / (1 + jf / 1e6) * low_pass / (1 + loop)
+    closed_y = 0.9 * low_pass + (y_open - 0.9) * (low_pass - vout)
+    return -20 * math.log10(abs(vout)), abs(closed_y), abs(loop)
+
+
+@pytest.mark.parametrize("gain, y_open", [(0.05, 1.1), (0.5, 0.95), (2, 1.3)])
+def test_psrr_known_network(tmp_path, gain, y_open):
+    rejection, closed_y, _ = psrr_answer(gain, y_open)
+    low_pass = 1 / (1 + 1j * 1e5 / 300e3)
+    figures = run("psrr", psrr_circuit(gain, y_open=y_open), tmp_path)
+    assert figures["psrr_100k_db"] == pytest.approx(rejection, abs=0.05)
+    assert figures["vy_vin_100k"] == pytest.approx(closed_y, rel=0.005)
+    assert figures["vy_vin_open_100k"] == pytest.approx(y_open * abs(low_pass), rel=0.005)
+    assert figures["vy_vin_open_phase_deg"] == pytest.approx(-18.43, abs=0.1)
+
+
+def test_psrr_loop_gain_files_give_the_known_loop(tmp_path):
+    run("psrr", psrr_circuit(0.05), tmp_path)
+    gains = measure.tian(measure._pairs(measure.read_columns(tmp_path / "loop_voltage.txt")),
+                         measure._pairs(measure.read_columns(tmp_path / "loop_current.txt")))
+    assert measure.gain_at(gains, 1e5) == pytest.approx(psrr_answer(0.05, 1.1)[2], rel=0.01)
 
 
 def test_psrr_out_of_regulation(tmp_path):
     figures = run("psrr", psrr_circuit(0.05, level=0.5), tmp_path)
     assert "psrr_100k_db" not in figures
     assert "vy_vin_100k" not in figures
+    assert "vy_vin_open_100k" not in figures
 
 
 # -----------------------------------------------------------------------------

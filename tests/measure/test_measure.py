@@ -106,6 +106,34 @@ def test_a_loop_that_never_falls_under_unity_fails():
         measure.margin(sweep(lambda f: 10.0 + 0j))
 
 
+@pytest.mark.parametrize("frequency, expected", [(1e4, 9.9010), (1e5, 0.70707)])
+def test_gain_at_a_frequency_of_a_known_two_pole_loop(frequency, expected):
+    # |100 / ((1 + j f/1e3) (1 + j f/1e5))|: 9.90 at 10 kHz, 0.707 at 100 kHz
+    assert measure.gain_at(sweep(two_pole), frequency) == pytest.approx(expected, rel=0.002)
+
+
+def test_gain_at_a_frequency_outside_the_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at(sweep(two_pole, start=1e3, stop=1e4), 1e5)
+
+
+@pytest.mark.parametrize("text, hertz", [("100k", 1e5), ("1meg", 1e6), ("2500", 2500.0), ("1.5G", 1.5e9)])
+def test_frequency_words(text, hertz):
+    assert acrun.frequency_of(text) == pytest.approx(hertz)
+
+
+@pytest.mark.parametrize("argv", [[], ["--tian"], ["deck.sp", "--gain-at"], ["deck.sp", "--gain-at", "fast"],
+                                  ["deck.sp", "--other"]])
+def test_runner_refuses_garbled_options(argv):
+    with pytest.raises(measure.MeasureError):
+        acrun.options(argv)
+
+
+def test_runner_reads_its_options():
+    assert acrun.options(["deck.sp", "--gain-at", "100k", "--tian"]) == ("deck.sp", True, "100k")
+    assert acrun.options(["deck.sp"]) == ("deck.sp", False, None)
+
+
 def probe_runs(function):
     """Both injections of Tian's probe on an ideal unilateral loop of gain T at a driving node."""
     voltage_run, current_run = [], []
