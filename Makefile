@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics logic regular deps test trim signoff clean
+.PHONY: all netlists schematics logic regular deps test trim plots signoff clean
 
 all: netlists logic
 
@@ -51,9 +51,10 @@ schematics: $(wildcard cells/src/*.cell) tools/schgen.py
 # Main job and tests
 # -----------------------------------------------------------------------------
 
-# pytest is the only package the tests import
+# pytest for the tests, matplotlib for the plots
 deps:
 	@$(PYTHON) -m pytest --version > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -c "import matplotlib" > /dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
 
 # trim search of the whole circuit at the typical corner
 trim: netlists logic
@@ -62,6 +63,12 @@ trim: netlists logic
 test: deps logic
 	$(PYTHON) -m pytest -q tests/measure
 	bash tests/logic/run.sh
+
+# load-step and start-up waves of a sign-off run
+RUN ?= build/signoff/devcoreldo
+
+plots: deps
+	$(PYTHON) tools/plot_steps.py $(RUN) doc
 
 # whole sign-off, as CI runs it
 signoff: netlists logic

@@ -131,9 +131,12 @@ Two commands do all the set-up and work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make trim` | netlists the schematics, compiles the trim logic and runs the main job: the whole regulator with its trim search at the typical corner |
-| `make test` | installs pytest if missing, then runs the measurement tests and the Icarus tests of the trim logic |
+| `make test` | installs pytest and matplotlib if missing, then runs the measurement tests and the Icarus tests of the trim logic |
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make plots`
+then draws the load-step and start-up waves of that run (VOUT, X, Y and F at
+each corner) into doc/loadstep.png and doc/startup.png. Another run folder is
+named with `RUN=`.
 
 | Folder | Contents |
 |---|---|
@@ -146,8 +149,10 @@ Two commands do all the set-up and work on a fresh machine:
 | doc/ | design review and design notes |
 
 The generated files are cells/*.sch (tools/schgen.py, from cells/src),
-cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py), and
-doc/loops.md (tools/loop_table.py, from the folder of a whole sign-off run).
+cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py),
+doc/loops.md (tools/loop_table.py, from the folder of a whole sign-off run),
+and doc/loadstep.png and doc/startup.png (tools/plot_steps.py, from the same
+folder).
 Everything else is hand-written.
 
 ## 6. Open items
