@@ -4,15 +4,16 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-FIGURE = re.compile(r"(\w+)\s+=\s+(\S+)(?:\s.*)?")
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_steps  # noqa: E402
 
-# Probes of the regulator's inner nodes that the synthetic circuits replace
-DETECTOR = "@n.xdut.xopen.xcore.xmd.nsg13_hv_nmos[ids]"
+FIGURE = re.compile(r"(\w+)\s+=\s+(\S+)(?:\s.*)?")
 
 
 def bench_measures(bench):
@@ -22,11 +23,9 @@ def bench_measures(bench):
     return "\n".join(kept), ".control" + control
 
 
-def run(bench, circuit, folder, renames=None):
+def run(bench, circuit, folder):
     """Figures printed by the bench's measures on a circuit with a known answer."""
     params, control = bench_measures(bench)
-    for old, new in (renames or {}).items():
-        control = control.replace(old, new)
     deck = f"* {bench} measures on a known circuit\n.param vdd=1.5 vddl=1.2\n{params}\n{circuit}\n{control}"
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "known.sp").write_text(deck)
@@ -146,46 +145,254 @@ def test_startup_out_of_regulation(tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# loadstep: one second-order network per edge, 5 Ohm of output resistance
+# loadstep: exponential settling after each edge, second-order ring check
 # -----------------------------------------------------------------------------
+
+EDGES = ["rise", "fall", "zero", "back"]
+LEVELS = {"start": 1.2, "rise": 1.19, "fall": 1.2, "zero": 1.206, "back": 1.2}
+JUMPS = {"rise": -0.10, "fall": 0.08, "zero": 0.06, "back": -0.04}
+MAIN = {"first": 30000, "hold": 12000, "keep": 20000, "stop": 78000}
+EARLY = {"first": 17000, "hold": 30000, "keep": 12000, "stop": 30000}
+RIPPLE_HZ = 1e6
+
+# The synthetic response starts 10 ns into each 100 ns ramp, so that the sample
+# at the start of the next edge still belongs to the hold before it
+DELAY = 10
+
+# Time constants per edge, a sine ripple or a linear creep in one hold, the
+# early run's jump and time constant, and the damping of the ring check
+CASES = {
+    "zero_worst": {
+        "taus": {"rise": 0.5e-6, "fall": 1e-6, "zero": 3e-6, "back": 1e-6},
+        "sine": ("zero", 2e-3), "creep": None, "early": (-0.13, 2.5e-6), "zeta": (0.3, 0.5),
+        "worst_recovery": "zero", "worst_ripple": "zero"},
+    "rise_worst": {
+        "taus": {"rise": 2e-6, "fall": 0.5e-6, "zero": 1e-6, "back": 3e-6},
+        "sine": ("start", 3e-3), "creep": None, "early": (-0.06, 0.5e-6), "zeta": (0.5, 0.3),
+        "worst_recovery": "rise", "worst_ripple": "start"},
+    "zero_creeps": {
+        "taus": {"rise": 0.5e-6, "fall": 1e-6, "zero": 1e-6, "back": 2e-6},
+        "sine": None, "creep": ("zero", 14e3), "early": (-0.06, 0.5e-6), "zeta": (0.3, 0.5),
+        "worst_recovery": "zero", "worst_ripple": "zero"},
+}
+
 
 def damping(zeta):
     """Ratio of successive extrema of a second-order response."""
     return math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
 
 
-def loadstep_circuit(zeta_rise, zeta_fall, level=1.2):
+def holds(case, early, start_level):
+    """(name, start in ns, level, jump, time constant, sine amplitude, creep in V/s) of each hold."""
+    timing = EARLY if early else MAIN
+    sine_hold, sine_amplitude = case["sine"] or (None, 0.0)
+    creep_hold, creep_slope = case["creep"] or (None, 0.0)
+    found = [("start", 0, start_level, 0.0, 1.0, sine_amplitude if sine_hold == "start" else 0.0, 0.0)]
+    for index, edge in enumerate(EDGES):
+        jump, tau = JUMPS[edge], case["taus"][edge]
+        if early and edge == "rise":
+            jump, tau = case["early"]
+        found.append((edge, timing["first"] + index * timing["hold"] + DELAY, LEVELS[edge], jump, tau,
+                      sine_amplitude if sine_hold == edge else 0.0,
+                      creep_slope if creep_hold == edge else 0.0))
+    return found
+
+
+def hold_expression(hold, start):
+    _, _, level, jump, tau, amplitude, slope = hold
+    since = f"(time - {start})"
+    return (f"({level}) + ({jump}) * exp(-{since} / {tau}) + ({amplitude}) * sin({2 * math.pi * RIPPLE_HZ} * {since})"
+            f" + ({slope}) * {since}")
+
+
+def loadstep_circuit(case, main_level=1.2, early_level=1.2):
+    """VOUT from the time and the bench's own parameters, a second-order network in the ring check."""
+    starts = ["0"] + [f"(t_first + {index} * t_hold + {DELAY}n)" for index in range(4)]
+    branches = {}
+    for early in (False, True):
+        level = early_level if early else main_level
+        pieces = [hold_expression(hold, start) for hold, start in zip(holds(case, early, level), starts)]
+        expression = pieces[-1]
+        for piece, start in reversed(list(zip(pieces[:-1], starts[1:]))):
+            expression = f"(time <= {start} ? {piece} : {expression})"
+        branches[early] = expression
+    zeta_rise, zeta_fall = case["zeta"]
     inductance, capacitance = 0.633257e-3, 1e-9
     impedance = math.sqrt(inductance / capacitance)
     return f"""
-Vrise   rise 0 pwl(0 0 {{t_up}} 0 {{t_up + t_edge}} {{i_high - i_low}})
-Vfall   fall 0 pwl(0 0 {{t_down}} 0 {{t_down + t_edge}} {{i_high - i_low}})
+Vrise   rise 0 pwl(0 0 {{t_first}} 0 {{t_first + t_edge}} {{i_high - i_low}})
+Vfall   fall 0 pwl(0 0 {{t_first + t_hold}} 0 {{t_first + t_hold + t_edge}} {{i_high - i_low}})
 Rrise   rise rise_l {2 * zeta_rise * impedance}
 Lrise   rise_l rise_c {inductance}
 Crise   rise_c 0 {capacitance}
 Rfall   fall fall_l {2 * zeta_fall * impedance}
 Lfall   fall_l fall_c {inductance}
 Cfall   fall_c 0 {capacitance}
-Eout    vout 0 vol = '{level} - 5 * (v(rise_c) - v(fall_c))'
-Vx      xdut.x 0 0
-Vy      xdut.xopen.y 0 0
-Vf      xdut.xopen.xcore.f 0 0
+Vedges  edges 0 pwl(0 0 {{{starts[1]}}} 0 {{{starts[1]} + 1n}} 1 {{{starts[2]}}} 1 {{{starts[2]} + 1n}} 0
++                  {{{starts[3]}}} 0 {{{starts[3]} + 1n}} 1 {{{starts[4]}}} 1 {{{starts[4]} + 1n}} 0)
+Redges  edges 0 1k
+Bout    vout 0 v = 'i_low > 0.5m ? 1.2 - 5 * (v(rise_c) - v(fall_c))
++                  : (t_first < 20u ? {branches[True]} : {branches[False]})'
+Vx      xdut.x 0 0.8
+Vy      xdut.xopen.y 0 0.6
+Vf      xdut.xopen.xcore.f 0 0.4
 """
 
 
-@pytest.mark.parametrize("zeta_rise, zeta_fall", [(0.3, 0.5), (0.5, 0.3)])
-def test_loadstep_known_response(tmp_path, zeta_rise, zeta_fall):
-    figures = run("loadstep", loadstep_circuit(zeta_rise, zeta_fall), tmp_path, {DETECTOR: "i(vx)"})
-    drop_mv = 5 * 9.9e-3 * 1e3
-    assert figures["undershoot_mv"] == pytest.approx(drop_mv * (1 + damping(zeta_rise)), abs=0.3)
-    assert figures["overshoot_mv"] == pytest.approx(drop_mv * (1 + damping(zeta_fall)), abs=0.3)
+def hold_value(hold, seconds):
+    _, start, level, jump, tau, amplitude, slope = hold
+    since = seconds - start * 1e-9
+    return level + jump * math.exp(-since / tau) + amplitude * math.sin(2 * math.pi * RIPPLE_HZ * since) \
+        + slope * since
+
+
+def loadstep_answer(case, early=False, start_level=1.2):
+    """The bench's figures from a 1 ns grid of the same VOUT, with a point just after each hold starts."""
+    timing = EARLY if early else MAIN
+    found = holds(case, early, start_level)
+    grid = sorted([ns * 1e-9 for ns in range(timing["keep"], timing["stop"] + 1)]
+                  + [hold[1] * 1e-9 + 1e-13 for hold in found[1:]])
+    samples = []
+    for seconds in grid:
+        current = found[0]
+        for candidate in found[1:]:
+            if seconds > candidate[1] * 1e-9:
+                current = candidate
+        samples.append((seconds, hold_value(current, seconds)))
+
+    def window(low, high):
+        return [(seconds, volts) for seconds, volts in samples if low * 1e-9 <= seconds <= high * 1e-9]
+
+    def extremes(low, high):
+        volts = [volts for _, volts in window(low, high)]
+        return min(volts), max(volts)
+
+    def average(low, high):
+        part = window(low, high)
+        area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(part, part[1:]))
+        return area / (part[-1][0] - part[0][0])
+
+    first, hold = timing["first"], timing["hold"]
+    ends = {edge: min(first + (index + 1) * hold, timing["stop"]) for index, edge in enumerate(EDGES)}
+    light = average(first - 1000, first)
+    low, high = extremes(first - 5000, first)
+    answer = {"undershoot_mv": 1000 * (light - extremes(first, ends["rise"])[0]),
+              "ripple_start_mv": 1000 * (high - low)}
+    if not early:
+        heavy = average(ends["rise"] - 1000, ends["rise"])
+        answer["overshoot_mv"] = 1000 * (extremes(ends["rise"], ends["fall"])[1] - heavy)
+    for index, edge in enumerate(EDGES if not early else ["rise"]):
+        start, end = first + index * hold, ends[edge]
+        final = average(end - 5000, end)
+        late = [seconds for seconds, volts in window(start, end) if abs(volts - final) > 0.02 * final]
+        answer[f"recovery_{edge}_us"] = 1e6 * late[-1] - start / 1000 if late else 0.0
+        low, high = extremes(end - 5000, end)
+        answer[f"ripple_{edge}_mv"] = 1000 * (high - low)
+    return answer
+
+
+@pytest.mark.parametrize("name", CASES)
+def test_loadstep_known_response(tmp_path, name):
+    case = CASES[name]
+    figures = run("loadstep", loadstep_circuit(case), tmp_path)
+    main, early = loadstep_answer(case), loadstep_answer(case, early=True)
+
+    # per edge, in the sequence's order
+    for edge in EDGES:
+        assert figures[f"recovery_{edge}_us"] == pytest.approx(main[f"recovery_{edge}_us"], rel=0.02, abs=0.01)
+        assert figures[f"ripple_{edge}_mv"] == pytest.approx(main[f"ripple_{edge}_mv"], rel=0.02, abs=0.02)
+    assert figures["ripple_start_mv"] == pytest.approx(main["ripple_start_mv"], rel=0.02, abs=0.02)
+    recoveries = {edge: figures[f"recovery_{edge}_us"] for edge in EDGES}
+    ripples = {edge: figures[f"ripple_{edge}_mv"] for edge in ["start"] + EDGES}
+    assert max(recoveries, key=recoveries.get) == case["worst_recovery"]
+    assert max(ripples, key=ripples.get) == case["worst_ripple"]
+
+    # step figures and the early run
+    assert figures["undershoot_main_mv"] == pytest.approx(main["undershoot_mv"], abs=0.3)
+    assert figures["overshoot_mv"] == pytest.approx(main["overshoot_mv"], abs=0.3)
+    assert figures["undershoot_early_mv"] == pytest.approx(early["undershoot_mv"], abs=0.3)
+    assert figures["recovery_early_us"] == pytest.approx(early["recovery_rise_us"], rel=0.02, abs=0.01)
+
+    # worst of everything
+    assert figures["undershoot_mv"] == pytest.approx(max(main["undershoot_mv"], early["undershoot_mv"]), abs=0.3)
+    assert figures["recovery_us"] == pytest.approx(
+        max([main[f"recovery_{edge}_us"] for edge in EDGES] + [early["recovery_rise_us"]]), rel=0.02, abs=0.01)
+    assert figures["hold_ripple_mv"] == pytest.approx(max(main[f"ripple_{edge}_mv"] for edge in ["start"] + EDGES),
+                                                      rel=0.02, abs=0.02)
+
+    if case["creep"]:
+        assert figures[f"recovery_{case['creep'][0]}_us"] == pytest.approx(12.0, abs=1e-6)
+
+    zeta_rise, zeta_fall = case["zeta"]
     assert figures["ring_ratio_rise"] == pytest.approx(damping(zeta_rise), abs=0.01)
     assert figures["ring_ratio_fall"] == pytest.approx(damping(zeta_fall), abs=0.01)
-    assert figures["ring_ratio"] == pytest.approx(damping(0.3), abs=0.01)
-    assert (tmp_path / "loadstep_waves.txt").stat().st_size > 0
+    assert figures["ring_ratio"] == pytest.approx(damping(min(zeta_rise, zeta_fall)), abs=0.01)
+
+
+def test_loadstep_hand_figures():
+    """The grid answer against figures worked out by hand."""
+    main = loadstep_answer(CASES["zero_worst"])
+    assert main["undershoot_mv"] == pytest.approx(110.0, abs=0.1)
+    assert main["overshoot_mv"] == pytest.approx(90.0, abs=0.1)
+    assert main["recovery_rise_us"] == pytest.approx(0.01 + 0.5 * math.log(100 / (0.02 * 1190)), abs=0.002)
+    assert main["recovery_fall_us"] == pytest.approx(0.01 + 1.0 * math.log(80 / (0.02 * 1200)), abs=0.002)
+    assert loadstep_answer(CASES["zero_worst"], early=True)["undershoot_mv"] == pytest.approx(140.0, abs=0.1)
+    assert loadstep_answer(CASES["rise_worst"])["ripple_start_mv"] == pytest.approx(6.0, abs=0.01)
+    creep = loadstep_answer(CASES["zero_creeps"])
+    assert creep["recovery_zero_us"] == pytest.approx(12.0, abs=0.001)
+    assert creep["ripple_zero_mv"] == pytest.approx(70.0, abs=0.1)
+
+
+def test_loadstep_load_sequence(tmp_path):
+    """The bench's own load source: levels in each hold and the middle of each ramp."""
+    params, _ = bench_measures("loadstep")
+    lines = (ROOT / "benches" / "loadstep.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("Vsink"))
+    end = next(index for index in range(start + 1, len(lines)) if not lines[index].startswith("+"))
+    sink = "\n".join(lines[start:end])
+    probes = {"before": 29e-6, "rise_middle": 30.05e-6, "heavy": 41.9e-6, "fall_middle": 42.05e-6,
+              "light": 53.9e-6, "zero_middle": 54.05e-6, "off": 65.9e-6, "back_middle": 66.05e-6,
+              "end": 78e-6}
+    measures = "\n".join(f"meas tran {name} find v(sink) at={time}" for name, time in probes.items())
+    deck = (f"* load sequence\n{params}\n{sink}\nRsink sink 0 1k\n"
+            f".control\ntran 5n 78u\n{measures}\n.endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "sequence.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sequence.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0 and "Error" not in result.stdout + result.stderr, result.stdout
+    found = {match[1]: float(match[2]) for match in
+             (FIGURE.fullmatch(line.strip()) for line in result.stdout.splitlines()) if match}
+    expected = {"before": 0.1e-3, "rise_middle": 5.05e-3, "heavy": 10e-3, "fall_middle": 5.05e-3,
+                "light": 0.1e-3, "zero_middle": 0.05e-3, "off": 0.0, "back_middle": 0.05e-3, "end": 0.1e-3}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, abs=1e-7), name
+
+
+def test_loadstep_waves_file(tmp_path):
+    run("loadstep", loadstep_circuit(CASES["zero_worst"]), tmp_path)
+    waves = plot_steps.read_waves(tmp_path / "loadstep_waves.txt")
+    assert waves["time"][0] == pytest.approx(20e-6, abs=5e-9)
+    assert waves["time"][-1] == pytest.approx(78e-6, abs=1e-12)
+    assert set(waves) == {"time", "vout", "x", "y", "f"}
+    assert min(waves["vout"]) == pytest.approx(1.09, abs=0.001)
+    assert max(waves["vout"]) == pytest.approx(1.28, abs=0.001)
+    assert (waves["x"][0], waves["y"][0], waves["f"][0]) == pytest.approx((0.8, 0.6, 0.4))
 
 
 def test_loadstep_out_of_regulation(tmp_path):
-    figures = run("loadstep", loadstep_circuit(0.3, 0.5, level=0.9), tmp_path, {DETECTOR: "i(vx)"})
+    figures = run("loadstep", loadstep_circuit(CASES["zero_worst"], main_level=0.9), tmp_path)
+    for name in ["undershoot_mv", "overshoot_mv", "recovery_us", "hold_ripple_mv", "recovery_rise_us",
+                 "ripple_start_mv"]:
+        assert name not in figures
+    assert "undershoot_early_mv" in figures
+    assert "ring_ratio" in figures
+
+
+def test_loadstep_early_out_of_regulation(tmp_path):
+    figures = run("loadstep", loadstep_circuit(CASES["zero_worst"], early_level=0.9), tmp_path)
     assert "undershoot_mv" not in figures
-    assert "ring_ratio" not in figures
+    assert "recovery_us" not in figures
+    assert "undershoot_early_mv" not in figures
+    assert figures["overshoot_mv"] == pytest.approx(90.0, abs=0.3)
+    assert "hold_ripple_mv" in figures
