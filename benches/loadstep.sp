@@ -8,7 +8,7 @@
 * Each edge starts t_hold after the one before, and its ramp is the first
 * t_edge of that hold
 .param i_low=0.1m i_high=10m i_off=0
-.param t_first=30u t_hold=12u t_edge=100n
+.param t_first=50u t_hold=12u t_edge=100n
 .param t_early=17u t_early_stop=30u
 .param t_ring=50u  t_ring_hold=20u
 
@@ -207,18 +207,15 @@ end
 * Worst of the two runs
 * -----------------------------------------------------------------------------
 
-let undershoot_mv = $undershoot_main
-if undershoot_early gt undershoot_mv
-  let undershoot_mv = undershoot_early
-end
+* The early step has its own row; the undershoot row is the settled step's.
 let recovery_us = $recovery_main
 if recovery_early gt recovery_us
   let recovery_us = recovery_early
 end
-
-* Either run out of regulation before its first edge leaves both rows unprinted
+if $light_main gt 1.1 and $light_main lt 1.3
+  echo "undershoot_mv = $undershoot_main"
+end
 if $light_main gt 1.1 and $light_main lt 1.3 and early_regulated
-  echo "undershoot_mv = $&undershoot_mv"
   echo "recovery_us = $&recovery_us"
 end
 

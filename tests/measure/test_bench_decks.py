@@ -188,7 +188,7 @@ def test_startup_out_of_regulation(tmp_path):
 EDGES = ["rise", "fall", "zero", "back"]
 LEVELS = {"start": 1.2, "rise": 1.19, "fall": 1.2, "zero": 1.206, "back": 1.2}
 JUMPS = {"rise": -0.10, "fall": 0.08, "zero": 0.06, "back": -0.04}
-MAIN = {"first": 30000, "hold": 12000, "keep": 20000, "stop": 78000}
+MAIN = {"first": 50000, "hold": 12000, "keep": 40000, "stop": 98000}
 EARLY = {"first": 17000, "hold": 30000, "keep": 12000, "stop": 30000}
 RIPPLE_HZ = 1e6
 
@@ -351,7 +351,7 @@ def test_loadstep_known_response(tmp_path, name):
     assert figures["recovery_early_us"] == pytest.approx(early["recovery_rise_us"], rel=0.02, abs=0.01)
 
     # worst of everything
-    assert figures["undershoot_mv"] == pytest.approx(max(main["undershoot_mv"], early["undershoot_mv"]), abs=0.3)
+    assert figures["undershoot_mv"] == pytest.approx(main["undershoot_mv"], abs=0.3)
     assert figures["recovery_us"] == pytest.approx(
         max([main[f"recovery_{edge}_us"] for edge in EDGES] + [early["recovery_rise_us"]]), rel=0.02, abs=0.01)
     assert figures["hold_ripple_mv"] == pytest.approx(max(main[f"ripple_{edge}_mv"] for edge in ["start"] + EDGES),
@@ -387,12 +387,12 @@ def test_loadstep_load_sequence(tmp_path):
     start = next(index for index, line in enumerate(lines) if line.startswith("Vsink"))
     end = next(index for index in range(start + 1, len(lines)) if not lines[index].startswith("+"))
     sink = "\n".join(lines[start:end])
-    probes = {"before": 29e-6, "rise_middle": 30.05e-6, "heavy": 41.9e-6, "fall_middle": 42.05e-6,
-              "light": 53.9e-6, "zero_middle": 54.05e-6, "off": 65.9e-6, "back_middle": 66.05e-6,
-              "end": 78e-6}
+    probes = {"before": 49e-6, "rise_middle": 50.05e-6, "heavy": 61.9e-6, "fall_middle": 62.05e-6,
+              "light": 73.9e-6, "zero_middle": 74.05e-6, "off": 85.9e-6, "back_middle": 86.05e-6,
+              "end": 97.99e-6}
     measures = "\n".join(f"meas tran {name} find v(sink) at={time}" for name, time in probes.items())
     deck = (f"* load sequence\n{params}\n{sink}\nRsink sink 0 1k\n"
-            f".control\ntran 5n 78u\n{measures}\n.endc\n.end\n")
+            f".control\ntran 5n 98u\n{measures}\n.endc\n.end\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "sequence.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "sequence.sp"], cwd=tmp_path, capture_output=True,
@@ -409,8 +409,8 @@ def test_loadstep_load_sequence(tmp_path):
 def test_loadstep_waves_file(tmp_path):
     run("loadstep", loadstep_circuit(CASES["zero_worst"]), tmp_path)
     waves = plot_steps.read_waves(tmp_path / "loadstep_waves.txt")
-    assert waves["time"][0] == pytest.approx(20e-6, abs=5e-9)
-    assert waves["time"][-1] == pytest.approx(78e-6, abs=1e-12)
+    assert waves["time"][0] == pytest.approx(40e-6, abs=5e-9)
+    assert waves["time"][-1] == pytest.approx(98e-6, abs=1e-12)
     assert set(waves) == {"time", "vout", "x", "y", "f"}
     assert min(waves["vout"]) == pytest.approx(1.09, abs=0.001)
     assert max(waves["vout"]) == pytest.approx(1.28, abs=0.001)
@@ -428,7 +428,7 @@ def test_loadstep_out_of_regulation(tmp_path):
 
 def test_loadstep_early_out_of_regulation(tmp_path):
     figures = run("loadstep", loadstep_circuit(CASES["zero_worst"], early_level=0.9), tmp_path)
-    assert "undershoot_mv" not in figures
+    assert figures["undershoot_mv"] == pytest.approx(110.0, abs=0.3)
     assert "recovery_us" not in figures
     assert "undershoot_early_mv" not in figures
     assert figures["overshoot_mv"] == pytest.approx(90.0, abs=0.3)
