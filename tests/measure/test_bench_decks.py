@@ -433,3 +433,73 @@ def test_loadstep_early_out_of_regulation(tmp_path):
     assert "undershoot_early_mv" not in figures
     assert figures["overshoot_mv"] == pytest.approx(90.0, abs=0.3)
     assert "hold_ripple_mv" in figures
+
+
+# -----------------------------------------------------------------------------
+# settle: exponential settling after the start-up and after each code change
+# -----------------------------------------------------------------------------
+
+SETTLE_CHANGES = ["settle_bit4_down_mv", "settle_bit4_up_mv", "settle_bit0_up_mv", "settle_bit0_down_mv"]
+
+
+def settle_shape(amplitudes, taus, start=(0.004, 20e-6), level=1.2):
+    """VOUT rising to its level from EN, then one exponential approach per code change."""
+    changes = [(72e-6 + index * 32e-6, amplitude, tau)
+               for index, (amplitude, tau) in enumerate(zip(amplitudes, taus))]
+
+    def vout(time):
+        value = level - start[0] * math.exp(-(time - 2e-6) / start[1])
+        for begin, amplitude, tau in changes:
+            if time >= begin:
+                value += amplitude * (1 - math.exp(-(time - begin) / tau))
+        return value
+
+    return vout, changes
+
+
+def settle_circuit(amplitudes, taus, start=(0.004, 20e-6), level=1.2):
+    _, changes = settle_shape(amplitudes, taus, start, level)
+    pieces = [f"{level} - {start[0]} * exp(-(time - 2e-6) / {start[1]})"]
+    for begin, amplitude, tau in changes:
+        pieces.append(f"+ {amplitude} * (time > {begin} ? 1 - exp(-(time - {begin}) / {tau}) : 0)")
+    return f"Bout vout 0 v={{{' '.join(pieces)}}}\n"
+
+
+def settle_answer(amplitudes, taus, start=(0.004, 20e-6), level=1.2):
+    vout, _ = settle_shape(amplitudes, taus, start, level)
+
+    def average(end):
+        return sum(vout(end - 0.5e-6 + (k + 0.5) * 0.5e-6 / 200) for k in range(200)) / 200
+
+    found = {"settle_start_mv": 1000 * abs(average(72e-6) - average(37e-6))}
+    for index, name in enumerate(SETTLE_CHANGES):
+        change = 72e-6 + index * 32e-6
+        found[name] = 1000 * abs(average(change + 32e-6) - average(change + 8e-6))
+    return found
+
+
+@pytest.mark.parametrize("taus, worst", [((3e-6, 1e-6, 1e-6, 1e-6), "settle_bit4_down_mv"),
+                                         ((1e-6, 1e-6, 1e-6, 4e-6), "settle_bit0_down_mv")])
+def test_settle_known_exponentials(tmp_path, taus, worst):
+    amplitudes = (-0.09, 0.09, 0.0055, -0.0055)
+    expected = settle_answer(amplitudes, taus)
+    figures = run("settle", settle_circuit(amplitudes, taus), tmp_path)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.02, abs=1e-3), name
+    changes = {name: figures[name] for name in SETTLE_CHANGES}
+    assert max(changes, key=changes.get) == worst
+    assert figures["settle_error_mv"] == pytest.approx(max(expected.values()), rel=0.02)
+
+
+def test_settle_start_can_be_the_worst(tmp_path):
+    amplitudes = (-0.09, 0.09, 0.0055, -0.0055)
+    taus = (1e-6, 1e-6, 1e-6, 1e-6)
+    expected = settle_answer(amplitudes, taus, start=(0.3, 15e-6))
+    figures = run("settle", settle_circuit(amplitudes, taus, start=(0.3, 15e-6)), tmp_path)
+    assert expected["settle_start_mv"] > 1.0
+    assert figures["settle_error_mv"] == pytest.approx(expected["settle_start_mv"], rel=0.02)
+
+
+def test_settle_out_of_regulation(tmp_path):
+    figures = run("settle", settle_circuit((0, 0, 0, 0), (1e-6,) * 4, level=0.9), tmp_path)
+    assert "settle_error_mv" not in figures
