@@ -60,7 +60,7 @@ Cfb     fbc 0 {fb_c}
 .control
 op
 let vout_dc = v(vout)
-let y_dc    = v(xdut.xopen.y)
+let y_dc    = v(xdut.y)
 echo "vout_dc_v = $&vout_dc"
 echo "y_dc_v = $&y_dc"
 if vout_dc gt 1.1 and vout_dc lt 1.3
@@ -74,7 +74,7 @@ set vout_dc = $&vout_dc
 
 ac dec 40 1k 100meg
 let rejection = -db(v(vout) / v(vin))
-let tracking  = abs(v(xdut.xopen.y) / v(vin))
+let tracking  = abs(v(xdut.y) / v(vin))
 meas ac rejection_1k   find rejection at=1k
 meas ac rejection_100k find rejection at=100k
 meas ac rejection_1meg find rejection at=1meg
@@ -115,7 +115,7 @@ alterparam fb_l=1k
 alterparam fb_c=1
 reset
 ac dec 40 10k 1meg
-let open_y     = v(xdut.xopen.y) / v(vin)
+let open_y     = v(xdut.y) / v(vin)
 let open_mag   = abs(open_y)
 let open_phase = 180 / pi * cph(open_y)
 meas ac open_mag_100k   find open_mag   at=100k

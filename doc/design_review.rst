@@ -8,6 +8,9 @@ added four cases (R2-1 to R2-4). The table below keeps each finding with its
 failing case, its severity, the fix or the reason for none, and the test or run
 that covers it. "Runs" names a bench of ``signoff/devcoreldo.toml``; every
 figure it gives comes from the schematic. Open items stand in ``signoff/pending``.
+The first circuit was reviewed again from the waveforms of its whole sign-off
+run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
+3 keeps those findings.
 
 1. Findings
 ===========
@@ -107,7 +110,137 @@ figure it gives comes from the schematic. Open items stand in ``signoff/pending`
      - EN low before TRIM_DONE abandons the search and restores code 16; the next EN rise restarts it. RST_N must be held low until VIN is up.
      - Icarus test ``tests/logic/tb_ldo_trim.sv`` (EN fall after every edge of the search).
 
-2. Changes after the review
-===========================
+2. Paths added after the review
+===============================
 
-The droop path, the soft start and the stage-1 tail boost were added after the review, and they change the architecture. They have not had a review of their own yet; the pending list keeps this as an open item.
+Three paths were added to the first circuit after the plan's review. Each is
+listed here with the case it was added for, its test, and what the review of
+the first circuit found in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - Path
+     - Case it was added for
+     - Test or run
+     - Finding of the later review
+   * - Droop path (ldo_droop)
+     - R2-1: once C_C lets go of X on a 0.1 to 10 mA step, the slow path cannot hold Y down, and the undershoot passes 150 mV.
+     - Runs: loadstep (undershoot), at every corner.
+     - It compares VS with its own 4 us average, so it acts as a comparator inside the loop: DR-14 (limit cycle after the release), DR-15 (43 MHz ring and shelf), DR-22 (relaxation at zero load). It is still on main, because the undershoot row is met only through it (section 4).
+   * - Soft start of the reference (RSS, CSS)
+     - DR-6: the loop winds up while Y travels from VIN to the pass device's threshold.
+     - Runs: startup (settle_us, peak_pct) at 12 kOhm and 120 Ohm.
+     - DR-26: the ramp is over before the pass device conducts, and the pair is off below about 1 V at ss_cold, so the loop is open for most of the ramp. Still on main.
+   * - Stage-1 tail boost outside an FB window (MA1 to MTHB, MH1 to MTHB)
+     - DR-6: the 0.1 uA tail takes tens of microseconds to move C_C after start-up.
+     - Runs: startup.
+     - DR-17: one of six timers and windows that interact at start-up; a window acting on the error. Still on main.
+
+3. Review of the first circuit and of the revised plan
+======================================================
+
+The findings below come from the waveforms of the first circuit's whole
+sign-off run and from the review of the plan as revised after it. The revised
+structure was built on a development branch and did not meet the undershoot
+row (section 4), so most fixes are not on main yet. Each row says plainly
+whether its test exists and whether the fault is fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - DR-14
+     - The 10 to 0.1 mA release drives VOUT to VIN for about 5 us and ends in a growing oscillation.
+     - fatal
+     - Not fixed on main. The revised structure (class-AB stage 2 and follower, two-sided detector, no droop path) brought the release to 160 mV in a development run, with the undershoot at 257 mV.
+     - Runs: loadstep at VIN 1.5 and 1.8 V, rows release_overshoot, recovery_us and hold_ripple_mv (project rows). Pending.
+   * - DR-15
+     - The 0.1 to 10 mA step rings near 43 MHz and then sits 80 to 110 mV low for 5 to 10 us.
+     - serious
+     - Not fixed on main (droop path kept).
+     - Runs: loadstep, recovery_us and hold_ripple_mv over each hold; ``doc/loadstep.png`` from ``tools/plot_steps.py``. Pending.
+   * - DR-16
+     - PSRR at 100 kHz is 7.3 dB at ff_hot; only the closed-loop Y/VIN was printed.
+     - serious
+     - Not fixed. The bench now prints the loop gain at 100 kHz and Y/VIN with FB held at AC ground, in magnitude and phase.
+     - Runs: psrr (loop_gain_100k, vy_vin_open_100k, vy_vin_open_phase_deg beside psrr_100k_db). Pending.
+   * - DR-17
+     - Start-up takes 31 us with up to 39% of peak, and a step in the first 25 us after enable sees no droop path.
+     - serious
+     - Not fixed on main.
+     - Runs: startup (settle_us, peak_pct); loadstep with a step 15 us after enable (undershoot_early, project row). Pending.
+   * - DR-18
+     - Figures in the documents that no run printed.
+     - moderate
+     - README and pending list figures name the run that printed them and come from the schematic.
+     - The README's table and the pending list, read against the report of the run they name.
+   * - DR-19
+     - No row read the waveform after the first extremum.
+     - serious
+     - Fixed: recovery and ripple rows on every hold, the release at both VINs, and a plot of VOUT, X, Y and F for both edges at the three corners.
+     - Runs: loadstep; ``tools/plot_steps.py``, tested in ``tests/measure/test_plot_steps.py``.
+   * - DR-20
+     - VOUT rises to about 0.9 V while EN is low during a 1 us VIN ramp.
+     - serious
+     - See the start-up cell's entry in the pending list and README.
+     - Runs: startup, off_vout (project row) with VDDL present and absent.
+   * - DR-21
+     - Trim decisions taken while VOUT still settles.
+     - serious
+     - Not fixed: the settle bench gives 9.0 mV of change still to come after a bit-4 step at tt, against 0.5 mV.
+     - Runs: settle (settle_error, project row). Pending.
+   * - DR-22
+     - A relaxation oscillation after a step from 0.1 mA to zero load at ss_cold.
+     - fatal
+     - Not fixed on main.
+     - Runs: loadstep steps 0.1 mA to zero and back, with the recovery and ripple rows; loop at zero load (phase_margin_zero_load, project row). Pending.
+   * - DR-23
+     - The loop rules of the plan contradict each other at 10 mA; zero load is not in the loop bench.
+     - serious
+     - The loop bench runs at zero load, and psrr prints the loop gain at 100 kHz and the open Y/VIN. The loop structure is unchanged on main.
+     - Runs: loop at zero load, psrr.
+   * - DR-24
+     - A follower limited both ways drops C_C in ordinary use.
+     - fatal
+     - A class-AB follower (sink gate driven from NFD through 0.5 pF) was built in the development branch; not on main. The loop run with biases forced to their peaks on an edge is not built.
+     - Runs: recovery and ripple rows. The forced-bias loop run is pending.
+   * - DR-25
+     - Y cannot keep its new level after an edge without the charge on C_C.
+     - fatal
+     - In the development branch, C_C of 2 pF and a detector of 5 pF (k C_T) with a 0.5 uA fixed tail returned VOUT within 2 us after the release; not on main.
+     - Runs: loadstep recovery rows, including 0.1 mA to zero and back. Pending.
+   * - DR-26
+     - A reference ramped from 0 V leaves the loop open; a pre-bias of Y can run VOUT to VIN at zero load.
+     - serious
+     - Not fixed on main (soft start kept).
+     - Runs: startup, settle (start-up part of settle_error). Pending.
+   * - DR-27
+     - The release was budgeted with the light-load follower limit.
+     - serious
+     - As DR-14.
+     - Runs: loadstep, release_overshoot at VIN 1.5 and 1.8 V. Pending.
+
+4. Findings of the design team
+==============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or status
+     - Test or run
+   * - T-1
+     - On the 0.1 to 10 mA step in 100 ns the pass gate must fall about 0.4 V while VOUT is at most 150 mV low, a gain from VS to Y of about 2.7 over the edge. At 10 mA such a linear path crosses unity near 240 MHz (hand estimate), and a capacitor from VS to Y gives less than 1.
+     - fatal for the revised structure
+     - Seven attempts with linear and bounded paths undershot by 257 to 1137 mV or lost their margin at one load or another (design note on the revised loop structure). The present circuit meets the row only through its droop path. Open; decided outside the circuit.
+     - Development runs of the loadstep and loop benches on a local branch, tt; not CI runs.

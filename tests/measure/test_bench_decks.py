@@ -70,7 +70,7 @@ Rsense  vs 0 100meg
 Efbt    fbt 0 vs 0 1
 Lfb     fbt fbc {{fb_l}}
 Cfb     fbc 0 {{fb_c}}
-Ey      xdut.xopen.y 0 value={{0.9 * v(low) + ({y_open} - 0.9) * (v(low) - v(fbc))}}
+Ey      xdut.y 0 value={{0.9 * v(low) + ({y_open} - 0.9) * (v(low) - v(fbc))}}
 """
 
 
