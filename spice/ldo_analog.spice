@@ -28,9 +28,13 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * Regulation loop
 * -----------------------------------------------------------------------------
 
+* The start-up current stays off X (net XSTART) while the present core
+* ramps its reference and has an assist of its own, because it lengthens the
+* start-up with EN before VIN from 31 to 34 us at tt
+xstart      VIN VSS ENH ENHB NB Y XSTART ENA ldo_start
 xcore       VIN VSS VREF FB VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
 xpass       VIN Y VOUT SENSEP ldo_pass
-xdroop      VIN VSS VS Y XO ENHB NB PB ldo_droop
+xdroop      VIN VSS VS Y XO ENHB NB PB ENA ldo_droop
 
 * -----------------------------------------------------------------------------
 * Divider and tap selection
