@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_bench_decks.py  known answers for the measures of four benches
+# test_bench_decks.py  known answers for the measures of five benches
 # -----------------------------------------------------------------------------
 import math
 import re
@@ -22,8 +22,12 @@ def bench_measures(bench):
     return "\n".join(kept), ".control" + control
 
 
-def run(bench, circuit, folder, renames=None):
-    """Figures printed by the bench's measures on a circuit with a known answer."""
+def run(bench, circuit, folder, renames=None, clean=True):
+    """Figures printed by the bench's measures on a circuit with a known answer.
+
+    With clean=False the run may report ngspice errors, for circuits that are
+    broken on purpose.
+    """
     params, control = bench_measures(bench)
     for old, new in (renames or {}).items():
         control = control.replace(old, new)
@@ -33,8 +37,9 @@ def run(bench, circuit, folder, renames=None):
     result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "Error" not in log, log
+    if clean:
+        assert result.returncode == 0, log
+        assert "Error" not in log, log
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.fullmatch(line.strip())
@@ -105,14 +110,20 @@ def test_iq_out_of_regulation(tmp_path):
 BUMPS = {"big": (0.12, 10e-6), "small": (0.06, 15e-6)}
 
 
-def startup_circuit(vin_first, en_first, level=1.2):
+def startup_circuit(vin_first, en_first, level=1.2, off_present=0.04, off_absent=0.07):
+    """EN-low runs (t_en past the stop) get a bump of their own in each VDDL case."""
     (big_height, big_time), (small_height, small_time) = BUMPS[vin_first], BUMPS[en_first]
     return f"""
 .param height = {{t_vin > 0.5u ? {small_height} : {big_height}}}
 .param delay  = {{t_vin > 0.5u ? {small_time} : {big_time}}}
-Bout    vout 0 v = 'time > t_ref ? {level} * (1 - exp(-(time - t_ref) / 2u))
+Bout    vout 0 v = 't_en > t_stop ? (vddl_on > 0.5 ? {off_present} : {off_absent})
++                  * exp(-((time - 3u) / 0.5u)^2)
++                  : time > t_ref ? {level} * (1 - exp(-(time - t_ref) / 2u))
 +                  + height * exp(-((time - t_ref - delay) / 0.3u)^2) : 0'
 Rload   vout 0 {{rload}}
+Bx      xdut.x 0 v = '0.5 * v(vout)'
+By      xdut.xopen.y 0 v = '0.25 * v(vout)'
+Bf      xdut.xopen.xcore.f 0 v = '0.125 * v(vout)'
 """
 
 
@@ -143,6 +154,68 @@ def test_startup_out_of_regulation(tmp_path):
     figures = run("startup", startup_circuit("big", "small", level=0.9), tmp_path)
     assert "settle_us" not in figures
     assert "peak_pct" not in figures
+
+
+@pytest.mark.parametrize("present, absent", [(0.04, 0.07), (0.07, 0.04)])
+def test_startup_off_worst_case(tmp_path, present, absent):
+    figures = run("startup", startup_circuit("big", "small", off_present=present,
+                                             off_absent=absent), tmp_path)
+    assert figures["off_vout_present_v"] == pytest.approx(present, abs=1e-4)
+    assert figures["off_vout_absent_v"] == pytest.approx(absent, abs=1e-4)
+    assert figures["off_vout_v"] == pytest.approx(0.07, abs=1e-4)
+
+
+def test_startup_off_garbled(tmp_path):
+    # The VDDL-absent transient stops at 2 us on a square root of a negative
+    # number, so neither its figure nor the worst of the two may be printed
+    figures = run("startup", startup_circuit("big", "small", off_absent="sqrt(2u - time)"),
+                  tmp_path, clean=False)
+    assert figures["off_vout_present_v"] == pytest.approx(0.04, abs=1e-4)
+    assert "off_vout_absent_v" not in figures
+    assert "off_vout_v" not in figures
+
+
+def test_startup_waves(tmp_path):
+    run("startup", startup_circuit("big", "small"), tmp_path)
+    rows = [[float(value) for value in line.split()]
+            for line in (tmp_path / "startup_waves.txt").read_text().splitlines()]
+    assert all(len(row) == 8 for row in rows)
+    times = [row[0] for row in rows]
+    assert times == sorted(times) and times[-1] == pytest.approx(45e-6)
+    assert all(row[2] == row[4] == row[6] == row[0] for row in rows)
+    peak = max(rows, key=lambda row: row[1])
+    assert peak[0] == pytest.approx(15e-6, abs=0.1e-6)
+    assert peak[3:8:2] == pytest.approx([0.5 * peak[1], 0.25 * peak[1], 0.125 * peak[1]])
+
+
+# -----------------------------------------------------------------------------
+# start: 3 uA falling to zero over 20 us from EN, 0.3 uA drawn from VIN
+# -----------------------------------------------------------------------------
+
+def start_circuit(late_pulse=0.0, stop="1"):
+    """A late pulse of the current moves its last fall; stop < 1 ends the run early."""
+    return f"""
+Vx      xo 0 0.8
+Vstart  vin_start 0 {{vdd}}
+Bpush   0 xo i = 'time > t_en ? 3u * max(0, 1 - (time - t_en) / 20u)
++                + {late_pulse} * (time > t_en + 25u && time < t_en + 26u) : 0'
+Bdraw   vin_start 0 i = '0.3u + (time > {stop} * t_stop ? sqrt(-1) : 0)'
+"""
+
+
+@pytest.mark.parametrize("late_pulse, end_us", [(0.0, 20 * (1 - 0.1 / 3)), (0.5e-6, 26.0)])
+def test_start_known_current(tmp_path, late_pulse, end_us):
+    figures = run("start", start_circuit(late_pulse), tmp_path)
+    assert figures["start_1us_ua"] == pytest.approx(2.85, abs=0.01)
+    assert figures["start_15us_ua"] == pytest.approx(0.75, abs=0.01)
+    assert figures["start_24us_ua"] == pytest.approx(0, abs=0.001)
+    assert figures["start_end_us"] == pytest.approx(end_us, abs=0.05)
+    assert figures["start_idle_ua"] == pytest.approx(0.3, abs=0.001)
+
+
+def test_start_run_stopped_short(tmp_path):
+    figures = run("start", start_circuit(stop="0.5"), tmp_path, clean=False)
+    assert not any(name.startswith("start_") for name in figures)
 
 
 # -----------------------------------------------------------------------------
