@@ -29,9 +29,10 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * Regulation loop
 * -----------------------------------------------------------------------------
 
+xstart      VIN VSS ENH ENHB Y ENA ldo_start
 xcore       VIN VSS VREF FBC VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
 xpass       VIN Y VOUT SENSEP ldo_pass
-xdroop      VIN VSS VS Y XO ENHB NB PB ldo_droop
+xdroop      VIN VSS VS Y XO ENHB NB PB ENA ldo_droop
 
 * -----------------------------------------------------------------------------
 * Divider and tap selection

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_bench_decks.py  known answers for the measures of four benches
+# test_bench_decks.py  known answers for the measures of five benches
 # -----------------------------------------------------------------------------
 import math
 import re
@@ -25,8 +25,12 @@ def bench_measures(bench):
     return "\n".join(kept), ".control" + control
 
 
-def run(bench, circuit, folder):
-    """Figures printed by the bench's measures on a circuit with a known answer."""
+def run(bench, circuit, folder, clean=True):
+    """Figures printed by the bench's measures on a circuit with a known answer.
+
+    With clean=False the run may report ngspice errors, for circuits that are
+    broken on purpose.
+    """
     params, control = bench_measures(bench)
     deck = f"* {bench} measures on a known circuit\n.param vdd=1.5 vddl=1.2\n{params}\n{circuit}\n{control}"
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -34,8 +38,9 @@ def run(bench, circuit, folder):
     result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert "Error" not in log, log
+    if clean:
+        assert result.returncode == 0, log
+        assert "Error" not in log, log
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.fullmatch(line.strip())
@@ -141,14 +146,20 @@ def test_iq_out_of_regulation(tmp_path):
 BUMPS = {"big": (0.12, 10e-6), "small": (0.06, 15e-6)}
 
 
-def startup_circuit(vin_first, en_first, level=1.2):
+def startup_circuit(vin_first, en_first, level=1.2, off_present=0.04, off_absent=0.07):
+    """EN-low runs (t_en past the stop) get a bump of their own in each VDDL case."""
     (big_height, big_time), (small_height, small_time) = BUMPS[vin_first], BUMPS[en_first]
     return f"""
 .param height = {{t_vin > 0.5u ? {small_height} : {big_height}}}
 .param delay  = {{t_vin > 0.5u ? {small_time} : {big_time}}}
-Bout    vout 0 v = 'time > t_ref ? {level} * (1 - exp(-(time - t_ref) / 2u))
+Bout    vout 0 v = 't_en > t_stop ? (vddl_on > 0.5 ? {off_present} : {off_absent})
++                  * exp(-((time - 3u) / 0.5u)^2)
++                  : time > t_ref ? {level} * (1 - exp(-(time - t_ref) / 2u))
 +                  + height * exp(-((time - t_ref - delay) / 0.3u)^2) : 0'
 Rload   vout 0 {{rload}}
+Bx      xdut.x 0 v = '0.5 * v(vout)'
+By      xdut.xopen.y 0 v = '0.25 * v(vout)'
+Bf      xdut.xopen.xcore.f 0 v = '0.125 * v(vout)'
 """
 
 
@@ -179,6 +190,38 @@ def test_startup_out_of_regulation(tmp_path):
     figures = run("startup", startup_circuit("big", "small", level=0.9), tmp_path)
     assert "settle_us" not in figures
     assert "peak_pct" not in figures
+
+
+@pytest.mark.parametrize("present, absent", [(0.04, 0.07), (0.07, 0.04)])
+def test_startup_off_worst_case(tmp_path, present, absent):
+    figures = run("startup", startup_circuit("big", "small", off_present=present,
+                                             off_absent=absent), tmp_path)
+    assert figures["off_vout_present_v"] == pytest.approx(present, abs=1e-4)
+    assert figures["off_vout_absent_v"] == pytest.approx(absent, abs=1e-4)
+    assert figures["off_vout_v"] == pytest.approx(0.07, abs=1e-4)
+
+
+def test_startup_off_garbled(tmp_path):
+    # The VDDL-absent transient stops at 2 us on a square root of a negative
+    # number, so neither its figure nor the worst of the two may be printed
+    figures = run("startup", startup_circuit("big", "small", off_absent="sqrt(2u - time)"),
+                  tmp_path, clean=False)
+    assert figures["off_vout_present_v"] == pytest.approx(0.04, abs=1e-4)
+    assert "off_vout_absent_v" not in figures
+    assert "off_vout_v" not in figures
+
+
+def test_startup_waves(tmp_path):
+    run("startup", startup_circuit("big", "small"), tmp_path)
+    rows = [[float(value) for value in line.split()]
+            for line in (tmp_path / "startup_waves.txt").read_text().splitlines()]
+    assert all(len(row) == 8 for row in rows)
+    times = [row[0] for row in rows]
+    assert times == sorted(times) and times[-1] == pytest.approx(45e-6)
+    assert all(row[2] == row[4] == row[6] == row[0] for row in rows)
+    peak = max(rows, key=lambda row: row[1])
+    assert peak[0] == pytest.approx(15e-6, abs=0.1e-6)
+    assert peak[3:8:2] == pytest.approx([0.5 * peak[1], 0.25 * peak[1], 0.125 * peak[1]])
 
 
 # -----------------------------------------------------------------------------
