@@ -16,7 +16,8 @@ from pathlib import Path
 
 BENCHES = ["loop", "inner", "fvf", "tracking"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-LOADS = ["100u", "300u", "1m", "3m", "10m"]
+# folder name of each load as signoff writes it, and its label in the table
+LOADS = {"0.0": "0 A", "100u": "100uA", "300u": "300uA", "1m": "1mA", "3m": "3mA", "10m": "10mA"}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -45,7 +46,7 @@ def main(argv):
     name = argv[2] if len(argv) == 3 else f"the sign-off run in {run}"
     rows = []
     for corner in CORNERS:
-        for load in LOADS:
+        for load, label in LOADS.items():
             entries = []
             for bench in BENCHES:
                 folder = run / "spec" / bench
@@ -53,7 +54,7 @@ def main(argv):
                     raise SystemExit(f"loop_table.py: {folder} is missing")
                 log = folder / f"{corner}_iload_{load}" / "command.log"
                 entries.append(cell(figures(log), log) if log.is_file() else "not run")
-            rows.append(f"| {corner} | {load}A | " + " | ".join(entries) + " |")
+            rows.append(f"| {corner} | {label} | " + " | ".join(entries) + " |")
     header = ("| Corner | Load | Regulator loop | Inner loop | Follower | Tracking loop |\n"
               "|---|---|---|---|---|---|")
     intro = (
