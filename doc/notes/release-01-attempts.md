@@ -18,6 +18,10 @@ Not kept, since it gave 75 mV for 16 uA and a limit cycle.
 
 A mirror image of the droop path compared VS with its own 4 us average, with an NMOS detector eight times its replica against a fourfold PMOS threshold source, and drove a pre-biased 1:20 PMOS pull-up onto Y and a 1:2 pull-down on X. It shared the droop path's start-up hold. In a copy of the loadstep deck at tt and VIN 1.8 V (schematic) the overshoot fell from 600 to 117 mV, but VOUT then entered a limit cycle between 1.22 and 1.31 V at about 130 ns and was still 70 to 90 mV high 18 us later. The detector current grows exponentially with the rise, so the pull-up acts as a comparator and drives Y to VIN. It drew about 18 uA. It was not kept.
 
+## Attempt 3: the revised loop structure
+
+A class-AB stage 2 (its pull-up gate driven from X through 1 pF), a class-AB follower, C_C of 2 pF and a two-sided common-gate detector into X brought the release to 141 to 203 mV at tt and VIN 1.5 V in development runs of a copy of the loadstep deck, with VOUT back within about 2 us. The same structure undershoots by 257 to 393 mV on the step, so it is not on main (design note on the revised loop structure).
+
 ## Status
 
-The row stays pending after two recorded attempts. A pull-up whose drive is proportional to the rise (a degenerated detector, or a capacitive coupling from VS onto its gate), stopping Y at its light-load level, is the next step.
+The row stays pending after three recorded attempts. The revised structure shows that a two-way fast path and a pull-up of Y driven from X take most of the overshoot away; what keeps it off main is the undershoot row.
