@@ -24,8 +24,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 SETTLE = "tran 20n 60u"
+# A transient op means that the operating point search failed and ngspice
+# ramped the sources instead, which leaves the loops in any state: no figure
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                    r"no such vector|is not available or has zero length")
+                    r"no such vector|is not available or has zero length|Transient op started")
 
 
 def deck_text(path):

@@ -204,3 +204,14 @@ def test_runner_makes_includes_absolute(tmp_path):
     deck.write_text("* title\n.include ../spice/top.spice\n")
     text = acrun.deck_text(deck)
     assert f'"{(tmp_path / "../spice/top.spice")}"' in text.replace(str(tmp_path.resolve()), str(tmp_path))
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+     "Note: Transient op finished successfully\n", True),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Error: no such vector as v(x)\n", True),
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", False),
+])
+def test_runner_takes_a_fallen_back_operating_point_as_a_failure(log, failed):
+    assert bool(acrun.ERRORS.search(log)) == failed

@@ -20,13 +20,19 @@ detector, the follower, stage 2 and the tail of stage 1.
 A separate droop path (ldo_droop) compares VS with its own average over about
 4 us. When VS falls some 20 to 30 mV below that average on a load step, it pulls the
 pass gate down and pushes current into X until stage 2 has taken the load over.
-In regulation only its 5 pF capacitor from VS to Y takes part in the loops.
+In regulation its detector carries about 4 uA and its pull-down about 1 uA, and
+its 5 pF from VS to Y takes part in the loops (design values of the cell).
 
-After enable, the pass gate and X are held for about 4 us while the bias
-settles, and the amplifier's reference then ramps from 0 V to VREF through an
-RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than 125 mV low or
-about 47 mV high (thresholds set by the W/L ratios of two weak-inversion
-pairs, not measured), so that the slow path slews faster outside that window.
+While EN is low, ldo_start holds the pass gate at VIN. It decodes the enable
+again on VIN and releases the hold only when the level shifter's outputs are
+both driven (ENH high and ENHB low), so that a shifter whose VDDL is absent or
+whose VIN is still ramping reads as disabled. The droop path's pull-down and
+push wait for the same decoded enable. After enable, X is held for about 2 us
+while the bias settles, and the amplifier's reference then ramps from 0 V to
+VREF through an RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than
+125 mV low or about 47 mV high (thresholds set by the W/L ratios of two
+weak-inversion pairs, not measured), so that the slow path slews faster outside
+that window.
 
 A 5-bit successive-approximation search, written in SystemVerilog, trims VOUT
 once after enable against TRIM_REF with a StrongARM comparator and holds its
@@ -43,6 +49,7 @@ code until reset. An override pin applies a tester code instead.
                   VREF ─RC─► VR  FB  C_K ◄─ Z2 ◄─ mirror ◄─ detector (C_T from VS)
                                  │                         ◄─ feed-forward (C_ps from VIN)
                           ldo_droop: VS against its average ─► pull-down on Y, push into X
+ ldo_start: enable decoded on VIN ─► hold of Y at VIN, and enable of the droop path
     ldo_tapmux ◄── ldo_divider (rppd, 32 taps) ◄── VS (output sense)
         ▲ code via 5 x ldo_levelup ◄── ldo_trim (SystemVerilog) ◄── CLK, RST_N, OVR, OVR_CODE
  TRIM_REF ──► RC ──► ldo_comparator (StrongARM on VIN) ◄── RC ◄── VOUT

@@ -14,11 +14,11 @@ The droop path has no bias while disabled (NB at VSS, PB at VIN). Its detector g
 
 ## Fix
 
-ldo_start decodes the enable afresh on VIN. ENA is high only while ENH is high and ENHB is low, and capacitors to VIN on the inverted input and to VSS on ENA keep it low while the shifter is undefined. ENA stayed under 0.09 V in every off run. ENA gates the hold of Y, a 50 um PMOS, and two series switches in the droop path (below MPULL and below MXN), which stay open until the enable is asserted. MEY is taken out of ldo_core.
+ldo_start decodes the enable afresh on VIN. ENA is high only while ENH is high and ENHB is low, and capacitors to VIN on the inverted input and to VSS on ENA keep it low while the shifter is undefined. ENA stayed under 0.09 V in every off run. ENA gates the hold of Y, a 50 um PMOS, and a series switch below the droop path's pull-down MPULL, which stays open until the enable is asserted. A second switch below the push mirror MXN was taken out again, because it made the operating point of the small-signal benches fail at ss_cold (design note on the small-signal runs on a fallen-back operating point). MEY is taken out of ldo_core.
 
 ## Remaining
 
-With no load, VOUT reached 0.094 V at tt, 0.082 V at ss_cold and 0.119 V at ff_hot (VDDL absent, the worse case by under 2 mV), so the off_vout row still fails at ff_hot. Most of it is charge that CFOLLOW (5 pF from VS to Y) carries into VOUT while the hold drives Y up with VIN. With CFOLLOW disconnected in a trial netlist, the peak was 0.025, 0.020 and 0.034 V. With the 12 kOhm load the peak was 0.079 V at ff_hot. Held off for 150 us at ff_hot, VOUT settles at 12 mV, set by leakage into the divider. A larger hold did not help, because below the PMOS threshold no device holds Y.
+With no load, VOUT reached 0.094 V at tt, 0.082 V at ss_cold and 0.119 V at ff_hot (VDDL absent, the worse case by under 2 mV; 0.120 V at ff_hot once the push switch was taken out), so the off_vout row still fails at ff_hot. Most of it is charge that CFOLLOW (5 pF from VS to Y) carries into VOUT while the hold drives Y up with VIN. With CFOLLOW disconnected in a trial netlist, the peak was 0.025, 0.020 and 0.034 V. With the 12 kOhm load the peak was 0.079 V at ff_hot. Held off for 150 us at ff_hot, VOUT settles at 12 mV, set by leakage into the divider. A larger hold did not help, because below the PMOS threshold no device holds Y.
 
 The start-up figures moved as follows. Before is the whole sign-off run that the README reports, after is the startup bench at the three corners on this circuit (worst over the corners, schematic).
 
