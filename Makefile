@@ -68,7 +68,7 @@ test: deps logic
 RUN ?= build/signoff/devcoreldo
 
 plots: deps
-	$(PYTHON) tools/plot_steps.py $(RUN) doc
+	$(PYTHON) tools/plot_steps.py $(RUN) doc $(if $(NAME),--name "$(NAME)")
 
 # whole sign-off, as CI runs it
 signoff: netlists logic

@@ -17,7 +17,7 @@ from pathlib import Path
 BENCHES = ["loop", "inner", "fvf", "tracking"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # folder name of each load as signoff writes it, and its label in the table
-LOADS = {"0.0": "0 A", "100u": "100uA", "300u": "300uA", "1m": "1mA", "3m": "3mA", "10m": "10mA"}
+LOADS = {"0": "0 A", "100u": "100uA", "300u": "300uA", "1m": "1mA", "3m": "3mA", "10m": "10mA"}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

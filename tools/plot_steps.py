@@ -2,12 +2,13 @@
 # -----------------------------------------------------------------------------
 # plot_steps.py  load-step and start-up waves of a sign-off run
 # -----------------------------------------------------------------------------
-"""Usage: plot_steps.py RUN_FOLDER OUT_FOLDER [loadstep] [startup]
+"""Usage: plot_steps.py RUN_FOLDER OUT_FOLDER [loadstep] [startup] [--name RUN_NAME]
 
 Writes OUT_FOLDER/loadstep.png and OUT_FOLDER/startup.png from the waves that
 the loadstep and startup benches left in RUN_FOLDER/spec/BENCH/POINT/, where
 RUN_FOLDER is the folder of a `signoff run` or `signoff sim`. Naming one or
-both plots makes only those. A missing or garbled waves file, or a corner
+both plots makes only those. Each plot's footnote names the run, by RUN_NAME
+or else by the folder's name. A missing or garbled waves file, or a corner
 folder without its waves file, is an error.
 """
 import math
@@ -153,12 +154,12 @@ def window(waves, start, stop, zero, corner):
 # Figures
 # -----------------------------------------------------------------------------
 
-def footnote(figure, run, corners):
-    figure.text(0.01, 0.005, f"Run {Path(run).resolve().name}, corners {', '.join(corners)}",
+def footnote(figure, run, corners, run_name=None):
+    figure.text(0.01, 0.005, f"Run: {run_name or Path(run).resolve().name}; corners {', '.join(corners)}; schematic",
                 fontsize=7, color="0.3")
 
 
-def loadstep_figure(run):
+def loadstep_figure(run, run_name=None):
     folders = corner_folders(run, "loadstep", LOADSTEP_POINT)
     waves = corner_waves(folders, "loadstep_waves.txt")
     edges = {}
@@ -182,12 +183,12 @@ def loadstep_figure(run):
         axis.grid(linewidth=0.3)
     axes[0][0].legend(fontsize=7)
     figure.suptitle("Load step 0.1 to 10 mA and back in 100 ns, VIN 1.5 V", fontsize=10)
-    footnote(figure, run, list(folders))
+    footnote(figure, run, list(folders), run_name)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     return figure
 
 
-def startup_figure(run):
+def startup_figure(run, run_name=None):
     folders = corner_folders(run, "startup", STARTUP_POINT)
     waves = corner_waves(folders, "startup_waves.txt")
 
@@ -204,7 +205,7 @@ def startup_figure(run):
     axes[0].legend(fontsize=7)
     axes[-1].set_xlabel("time after EN (us)", fontsize=8)
     figure.suptitle("Start-up from EN, VIN first, 12 kOhm load, VIN of each corner", fontsize=10)
-    footnote(figure, run, list(folders))
+    footnote(figure, run, list(folders), run_name)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     return figure
 
@@ -217,20 +218,27 @@ PLOTS = {"loadstep": loadstep_figure, "startup": startup_figure}
 # -----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) < 2 or any(name not in PLOTS for name in argv[2:]):
+    argv, name = list(argv), None
+    if "--name" in argv:
+        index = argv.index("--name")
+        if index + 1 >= len(argv):
+            raise SystemExit(__doc__)
+        name = argv[index + 1]
+        del argv[index:index + 2]
+    if len(argv) < 2 or any(plot not in PLOTS for plot in argv[2:]):
         raise SystemExit(__doc__)
     run, out = Path(argv[0]), Path(argv[1])
     if not run.is_dir():
         raise SystemExit(f"plot_steps.py: {run} is not a folder")
     out.mkdir(parents=True, exist_ok=True)
-    for name in argv[2:] or list(PLOTS):
+    for plot in argv[2:] or list(PLOTS):
         try:
-            figure = PLOTS[name](run)
+            figure = PLOTS[plot](run, name)
         except WavesError as error:
             raise SystemExit(f"plot_steps.py: {error}") from None
-        figure.savefig(out / f"{name}.png")
+        figure.savefig(out / f"{plot}.png")
         plt.close(figure)
-        print(f"wrote {out / name}.png")
+        print(f"wrote {out / plot}.png")
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ def test_missing_bench_fails(tmp_path):
 
 
 def test_zero_load_row(tmp_path):
-    make_run(tmp_path, {("loop", "ss_cold_iload_0.0"): "pm_deg = 70.2\ncrossover_hz = 6.8e5\n"})
+    make_run(tmp_path, {("loop", "ss_cold_iload_0"): "pm_deg = 70.2\ncrossover_hz = 6.8e5\n"})
     out = tmp_path / "loops.md"
     loop_table.main([str(tmp_path), str(out)])
     row = next(line for line in out.read_text().splitlines() if line.startswith("| ss_cold | 0 A"))

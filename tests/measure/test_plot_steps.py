@@ -140,6 +140,16 @@ def test_plots_of_three_corners(tmp_path):
     assert min(rise) >= -1.0 and max(rise) <= 5.0
 
 
+def test_footnote_names_the_run(tmp_path):
+    run = make_run(tmp_path / "folder", ["tt"])
+    plot_steps.main([str(run), str(tmp_path / "doc"), "startup", "--name", "CI of commit abc1234"])
+    figure = plot_steps.startup_figure(run, "CI of commit abc1234")
+    texts = " ".join(text.get_text() for text in figure.texts)
+    assert "Run: CI of commit abc1234" in texts and "folder" not in texts
+    with pytest.raises(SystemExit):
+        plot_steps.main([str(run), str(tmp_path / "doc"), "--name"])
+
+
 def test_startup_from_enable(tmp_path):
     run = make_run(tmp_path / "run", ["tt"])
     figure = plot_steps.startup_figure(run)
