@@ -28,12 +28,12 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
      - A slow-path zero above crossover: stage 1 at 4 uA per side puts f_z near 8 MHz against an f_c of 1.75 MHz at 0.1 mA, a double integrator at crossover.
      - fatal
      - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, sized so that f_z = gm1/C_T falls under f_c at 0.1 mA. f_z itself has not been extracted from a run.
-     - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins are typed out in ``doc/loops.md``. f_z and the individual pole positions are not extracted yet.
+     - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins are typed out in the table of loop crossovers. f_z and the individual pole positions are not extracted yet.
    * - DR-2
      - The plan's zero and four poles at 2.5 f_c leave no margin.
      - serious
      - Phase lost at f_c budgeted at 35 degrees.
-     - Runs: loop (phase_margin), ``doc/loops.md``. The per-pole table is not made yet.
+     - Runs: loop (phase_margin) and the table of loop crossovers. The per-pole table is not made yet.
    * - DR-3
      - Y held to ground by the inner loop leaves PSRR near 12 dB at 100 kHz.
      - serious
@@ -179,7 +179,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-18
      - Figures in the documents that no run printed.
      - moderate
-     - README and pending list figures name the run that printed them and come from the schematic.
+     - README and pending list figures name the run that printed them and come from the schematic. The crossover of about 42 MHz at 10 mA is set by the droop path's 5 pF from VS to Y: without it a scratch run at tt gave 25.5 MHz and 53 deg (design note on that capacitor).
      - The README's table and the pending list, read against the report of the run they name.
    * - DR-19
      - No row read the waveform after the first extremum.
@@ -189,12 +189,12 @@ whether its test exists and whether the fault is fixed.
    * - DR-20
      - VOUT rises to about 0.9 V while EN is low during a 1 us VIN ramp.
      - serious
-     - See the start-up cell's entry in the pending list and README.
+     - ldo_start decodes the enable on VIN and holds Y by default, and the droop path's pull-down waits for it. VOUT stays at 0.081 to 0.092 V at ss_cold and tt, but reaches 0.120 V at ff_hot with VDDL absent (whole sign-off run of commit 10152d2), mostly through the droop path's 5 pF from VS to Y. Pending.
      - Runs: startup, off_vout (project row) with VDDL present and absent.
    * - DR-21
      - Trim decisions taken while VOUT still settles.
      - serious
-     - Not fixed: the settle bench gives 9.0 mV of change still to come after a bit-4 step at tt, against 0.5 mV.
+     - Not fixed: in the whole sign-off run of commit 10152d2 the settle bench gives 11.2 mV still to come after a bit-4 step at ss_cold (8.8 mV at tt), and 10.2 mV after the start-up, against 0.5 mV.
      - Runs: settle (settle_error, project row). Pending.
    * - DR-22
      - A relaxation oscillation after a step from 0.1 mA to zero load at ss_cold.

@@ -60,41 +60,53 @@ code until reset. An override pin applies a tester code instead.
 The table below gives, for every row that has a bench, the worst figure over
 the corners and loads at which the row is held. Every figure comes from the
 schematic, since no layout is drawn yet, and from the whole sign-off run of CI
-on 2026-12-25 (`.ci/run` on a clean clone of commit 7f62067, which ran
-`signoff run signoff/devcoreldo.toml` in 1928 s on 8 cores). The corners are
-tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot (VIN 1.8 V,
-100 C), each with the VIN that the row names. The verdict of that run was
-SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+on 2026-12-25 (`.ci/run` on a clean clone of commit 10152d2 with an empty
+HOME, which ran `signoff run signoff/devcoreldo.toml` in 1336 s on 8 cores).
+The corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot
+(VIN 1.8 V, 100 C), each with the VIN that the row names. The verdict of that
+run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | VOUT after trim, tt | 1.182 to 1.218 V | 1.1942 V | tt, 1 mA, VIN 1.5 V | met |
-| VOUT after trim | 1.182 to 1.218 V | 1.1942 V | tt, 1 mA, VIN 1.5 V | met |
+| VOUT after trim | 1.182 to 1.218 V | 1.1933 V | ss_cold, 1 mA, VIN 1.5 V | met |
 | Smallest trim step | at least 4 mV | 4.79 mV | ss_cold, 1 mA | met |
 | Largest trim step | at most 7 mV | 6.34 mV | ff_hot, 1 mA | met |
 | Trim reversals | 0 | 0 | every corner | met |
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 150 mV | 128.1 mV | ff_hot, VIN 1.5 V | met |
-| Phase margin, 0.1 to 10 mA | at least 45 deg | 74.9 deg | ff_hot, 1 mA | met |
-| Follower phase margin | at least 45 deg | 95.9 deg | ff_hot, 0.1 mA | met |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 150 mV | 129.4 mV | ff_hot, VIN 1.5 V | met |
+| Phase margin, 0.1 to 10 mA | at least 45 deg | 74.0 deg | ff_hot, 1 mA | met |
+| Follower phase margin | at least 45 deg | 95.8 deg | ff_hot, 0.1 mA | met |
 | PSRR at 100 kHz, 10 mA | at least 20 dB | 7.3 dB | ff_hot, VIN 1.5 V | missed |
-| Quiescent current | at most 120 uA | 60.3 uA | tt | met |
-| Start-up to 2% | at most 20 us | 31.0 us | tt, 12 kOhm | missed |
+| Quiescent current | at most 120 uA | 60.5 uA | tt | met |
+| Start-up to 2% | at most 20 us | 35.0 us | ss_cold, 12 kOhm | missed |
 | Bias start-up | at most 5 us | 1.21 us | ss_cold, 0.1 us ramp | met |
 | Comparator offset sigma, 30 seeds | at most 2.5 mV | 1.11 mV | tt | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Inner-loop phase margin (project) | at least 45 deg | 56.4 deg | ff_hot, 0.1 mA | met |
+| Phase margin at zero load (project) | at least 45 deg | 63.0 deg | ss_cold | met |
+| Inner-loop phase margin (project) | at least 45 deg | 56.6 deg | ff_hot, 0.1 mA | met |
 | Tracking-loop phase margin (project) | at least 45 deg | no crossover | every corner | met |
 | Stage-1 tail headroom at 10 mA (project) | at least 0.15 V | 0.165 V | ss_cold | met |
-| Start-up peak (project) | at most 5% | 38.9% | ff_hot, 12 kOhm | missed |
-| Ring ratio, 1 to 1.1 mA (project) | at most 0.3 | 0.022 | ss_cold | met |
-| Release overshoot, VIN 1.8 V (project) | at most 120 mV | 602.6 mV | ss_cold | missed |
+| Settling before a trim decision (project) | at most 0.5 mV | 11.2 mV | ss_cold, bit 4 down | missed |
+| Start-up peak (project) | at most 5% | 23.8% | ss_cold, 12 kOhm | missed |
+| VOUT while EN is low (project) | at most 0.1 V | 0.120 V | ff_hot, VDDL absent | missed |
+| Ring ratio, 1 to 1.1 mA (project) | at most 0.3 | 0.021 | ss_cold | met |
+| Release overshoot (project) | at most 120 mV | 612.9 mV | ss_cold, VIN 1.8 V | missed |
+| Recovery to 2% after each edge (project) | at most 5 us | 12 us (whole hold) | tt and ff_hot at VIN 1.8 V, ss_cold at 1.5 V; no figure in the other three runs | missed |
+| Step 15 us after enable (project) | at most 150 mV | 709.7 mV; not in regulation at tt and ff_hot | ss_cold, VIN 1.5 V | missed |
+| Ripple in the last 5 us of each hold (project) | at most 5 mV | 240.6 mV | tt, VIN 1.8 V | missed |
 | Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | tt | met |
-| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1910 to 1.2018 V | tt, 10 mA | met |
+| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1924 to 1.2019 V | tt, 10 mA | met |
 
 The rows of the model, the logic bench, the flow and the drawn core have no
 bench yet and stand in the pending list. The stretch rows are reported and not
-bound: undershoot 128.1 mV against 80 mV, PSRR 16.0 dB at tt against 30 dB.
-The crossovers of the four loops at each corner and load are in doc/loops.md.
+bound: undershoot 129.4 mV against 80 mV, PSRR 14.1 dB at tt against 30 dB.
+Beside the PSRR row the bench prints the loop gain at 100 kHz (12.4 at ff_hot,
+19.3 at tt) and Y/VIN with FB held at AC ground (0.977 at 9.6 deg at ff_hot).
+The crossovers of the four loops at each corner and load are in the table of
+loop crossovers. The waves of the load step and of the start-up at the three
+corners, drawn from the same run, are doc/loadstep.png and doc/startup.png;
+they show the ring after the step at ff_hot, VOUT at VIN for microseconds
+after the release, and a start-up that overshoots at every corner.
 
 ## 3. Ports
 
@@ -166,10 +178,26 @@ Everything else is hand-written.
 
 Every row, part and fault of the specification that is not met or not built
 yet stands in `signoff/pending` with its figure and the reason, and CI prints
-that list. Four rows are built and still missed: PSRR at 100 kHz, the
-start-up time and peak at 12 kOhm, and the release overshoot. The attempts
-on each are kept in doc/notes. Not built yet: the real-number model and its
+that list.
+
+The loop structure of the revised plan (class-AB stage 2 and follower, a leaf
+with a two-sided slope detector and a push-pull supply feed-forward into X, a
+tail proportional to the load, and no droop path, window or timer) was built on
+a development branch and is not on main. In seven attempts it undershot the
+0.1 to 10 mA step by 257 mV or more against the specification's 150 mV, while
+the present circuit meets that row only through its droop path. The design
+note on the revised loop structure gives the attempts and the estimate behind
+them (finding T-1 of the design review): on a 100 ns edge into 100 pF, a linear
+path needs a gain of about 2.7 from VS to the pass gate, which at 10 mA would
+cross unity near 240 MHz. The faults that the review found in the present
+circuit (DR-14, DR-15, DR-17, DR-21, DR-22) therefore stay open, and the rows
+that show them are missed: the release overshoot, the recovery after each edge,
+the ripple in each hold, the step 15 us after enable, and the settling before
+each trim decision. PSRR at 100 kHz, the start-up time and peak, and VOUT while
+EN is low at ff_hot are missed as well.
+
+Not built yet: the revised loop and its start-up current, the loop runs with
+the biases forced to their peaks on an edge, the real-number model and its
 rows, the logic bench around the model, the OpenROAD flow and its slack rows,
-the drawn core and its rule rows, the four planted faults, f_z and the pole
-positions of each loop, and a review of the paths added after the design
-review (droop path, soft start, tail boost).
+the drawn core and its rule rows, the four planted faults, and f_z and the
+pole positions of each loop.

@@ -2,22 +2,25 @@
 
 # Loop crossovers
 
-The table below gives the crossover frequency and phase margin of each of the four loops of the regulator at every corner and load that its bench runs. The figures come from the schematic, from the whole sign-off run of CI on 2026-12-25 (`signoff run signoff/devcoreldo.toml`, commit 7f62067). The regulator loop is broken at the output sense node, the inner loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and the tracking loop in the sense line. "Not run" marks a load that the bench does not run, and "no crossover" a loop whose gain stays under 1.
+The table below gives the crossover frequency and phase margin of each of the four loops of the regulator at every corner and load that its bench runs. The figures come from the schematic, from the whole sign-off run of CI on 2026-12-25 (`.ci/run` on a clean clone of commit 10152d2). The regulator loop is broken at the output sense node, the inner loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and the tracking loop in the sense line. "Not run" marks a load that the bench does not run, and "no crossover" a loop whose gain stays under 1.
 
 | Corner | Load | Regulator loop | Inner loop | Follower | Tracking loop |
 |---|---|---|---|---|---|
-| tt | 100uA | 2.91 MHz, 97 deg | 0.0365 MHz, 72 deg | 4.48 MHz, 97 deg | no crossover |
-| tt | 300uA | 6.94 MHz, 84 deg | not run | not run | not run |
-| tt | 1mA | 13.6 MHz, 81 deg | not run | not run | not run |
+| tt | 0 A | 0.16 MHz, 91 deg | not run | not run | not run |
+| tt | 100uA | 2.89 MHz, 97 deg | 0.0366 MHz, 72 deg | 4.48 MHz, 97 deg | no crossover |
+| tt | 300uA | 6.93 MHz, 84 deg | not run | not run | not run |
+| tt | 1mA | 13.5 MHz, 81 deg | not run | not run | not run |
 | tt | 3mA | 23.5 MHz, 86 deg | not run | not run | not run |
-| tt | 10mA | 41.9 MHz, 94 deg | 0.712 MHz, 86 deg | 6.11 MHz, 104 deg | no crossover |
-| ss_cold | 100uA | 1.15 MHz, 130 deg | 0.151 MHz, 109 deg | 3.81 MHz, 100 deg | no crossover |
-| ss_cold | 300uA | 6.54 MHz, 97 deg | not run | not run | not run |
+| tt | 10mA | 41.9 MHz, 94 deg | 0.713 MHz, 86 deg | 6.11 MHz, 104 deg | no crossover |
+| ss_cold | 0 A | 0.0537 MHz, 63 deg | not run | not run | not run |
+| ss_cold | 100uA | 1.15 MHz, 130 deg | 0.152 MHz, 109 deg | 3.81 MHz, 100 deg | no crossover |
+| ss_cold | 300uA | 6.52 MHz, 97 deg | not run | not run | not run |
 | ss_cold | 1mA | 13.1 MHz, 90 deg | not run | not run | not run |
 | ss_cold | 3mA | 23 MHz, 93 deg | not run | not run | not run |
-| ss_cold | 10mA | 39 MHz, 105 deg | 1.09 MHz, 68 deg | 5.22 MHz, 126 deg | no crossover |
-| ff_hot | 100uA | 3.18 MHz, 85 deg | 0.0293 MHz, 56 deg | 4.91 MHz, 96 deg | no crossover |
-| ff_hot | 300uA | 7.25 MHz, 77 deg | not run | not run | not run |
-| ff_hot | 1mA | 13.8 MHz, 75 deg | not run | not run | not run |
+| ss_cold | 10mA | 38.9 MHz, 105 deg | 1.09 MHz, 68 deg | 5.22 MHz, 126 deg | no crossover |
+| ff_hot | 0 A | 0.205 MHz, 93 deg | not run | not run | not run |
+| ff_hot | 100uA | 3.27 MHz, 83 deg | 0.0295 MHz, 57 deg | 4.92 MHz, 96 deg | no crossover |
+| ff_hot | 300uA | 7.22 MHz, 77 deg | not run | not run | not run |
+| ff_hot | 1mA | 13.9 MHz, 74 deg | not run | not run | not run |
 | ff_hot | 3mA | 23.3 MHz, 80 deg | not run | not run | not run |
-| ff_hot | 10mA | 41.1 MHz, 90 deg | 0.469 MHz, 90 deg | 6.6 MHz, 98 deg | no crossover |
+| ff_hot | 10mA | 41 MHz, 90 deg | 0.472 MHz, 90 deg | 6.6 MHz, 98 deg | no crossover |
