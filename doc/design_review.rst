@@ -73,7 +73,7 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
      - The detector cannot slew Y through C_C.
      - fatal
      - The follower's sink limits the fall of F, so C_C lets go of X once the detector current exceeds it.
-     - Runs: loadstep, saving V(X), V(Y), V(F) and the detector current. The three phases' times at tt are in the design note on the phases of the load step.
+     - Runs: loadstep, saving V(X), V(Y) and V(F); the bench no longer saves the detector current. The three phases' times at tt, from an earlier run that did, are in the design note on the phases of the load step.
    * - DR-11
      - The detector's lead is too narrow at 5 uA against 4 uA per side.
      - serious
@@ -199,7 +199,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-22
      - A relaxation oscillation after a step from 0.1 mA to zero load at ss_cold.
      - fatal
-     - Not fixed on main.
+     - Not fixed on main. In the whole sign-off run of commit 6b13244, VOUT swings by about 110 mV in the zero-load hold at ss_cold, and after the step back to 0.1 mA it oscillates at 2 to 8 MHz with 42 to 241 mV peak to peak for the rest of the hold at every corner and both VINs (read from the bench's waves).
      - Runs: loadstep steps 0.1 mA to zero and back, with the recovery and ripple rows; loop at zero load (phase_margin_zero_load, project row). Pending.
    * - DR-23
      - The loop rules of the plan contradict each other at 10 mA; zero load is not in the loop bench.

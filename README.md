@@ -106,7 +106,14 @@ The crossovers of the four loops at each corner and load are in the table of
 loop crossovers. The waves of the load step and of the start-up at the three
 corners, drawn from the same run, are doc/loadstep.png and doc/startup.png;
 they show the ring after the step at ff_hot, VOUT at VIN for microseconds
-after the release, and a start-up that overshoots at every corner.
+after the release, and a start-up that overshoots at every corner. The plots
+do not draw the steps to and from zero load. In the same run's waves, VOUT
+oscillates at 2 to 8 MHz with 42 to 241 mV peak to peak through the whole
+hold after the step from zero load back to 0.1 mA, at every corner and both
+VINs, and at ss_cold it already swings by about 110 mV in the zero-load hold
+(figures read from loadstep_waves.txt by a short script outside the project).
+This is a limit cycle of the kind DR-22 describes; the hold ripple row reads
+it, and the ring row, which steps only between 1 and 1.1 mA, does not.
 
 ## 3. Ports
 
