@@ -2,7 +2,7 @@
 # Makefile  builds netlists, logic and tests of devcoreldo
 # -----------------------------------------------------------------------------
 
-CELLS    := ldo_bias ldo_start ldo_core ldo_droop ldo_pass ldo_divider ldo_tapmux ldo_levelup ldo_comparator
+CELLS    := ldo_bias ldo_start ldo_assist ldo_core ldo_fast ldo_droop ldo_pass ldo_divider ldo_tapmux ldo_levelup ldo_comparator
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3

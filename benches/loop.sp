@@ -49,7 +49,7 @@ Iprobe  0 vs dc 0 ac {probe_i}
 
 .control
 op
-let tail_headroom = v(xdut.xopen.xcore.t) - @n.xdut.xopen.xcore.xmt1.nsg13_hv_nmos[vdss]
+let tail_headroom = v(xdut.xopen.t) - @n.xdut.xopen.xcore.xmt1.nsg13_hv_nmos[vdss]
 echo "tail_headroom_v = $&tail_headroom"
 ac dec 40 100 1g
 wrdata loop_voltage.txt v(vout) i(vprobe)

@@ -30,7 +30,9 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * -----------------------------------------------------------------------------
 
 xstart      VIN VSS ENH ENHB Y ENA ldo_start
-xcore       VIN VSS VREF FBC VS Y SENSEC ENH ENHB NB PB XO XG NFD NFG ldo_core
+xassist     VIN VSS VREF VR FBC VS XO D T Y NB PB ENHB DLY ldo_assist
+xcore       VIN VSS VR FBC Y SENSEC NB PB XO XG NFD NFG D T ldo_core
+xfast       VIN VSS VS XO SENSEC NB PB ENHB DLY ldo_fast
 xpass       VIN Y VOUT SENSEP ldo_pass
 xdroop      VIN VSS VS Y XO ENHB NB PB ENA ldo_droop
 
