@@ -113,7 +113,7 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
 2. Paths added after the review
 ===============================
 
-Three paths were added to the first circuit after the plan's review. Each is
+Four paths were added to the first circuit after the plan's review. Each is
 listed here with the case it was added for, its test, and what the review of
 the first circuit found in it.
 
@@ -137,6 +137,10 @@ the first circuit found in it.
      - DR-6: the 0.1 uA tail takes tens of microseconds to move C_C after start-up.
      - Runs: startup.
      - DR-17: one of six timers and windows that interact at start-up; a window acting on the error. Still on main.
+   * - Output discharge while disabled (MN_DIS in ldo_start)
+     - DR-20: with EN low, a 1 us VIN ramp couples through the droop path's 5 pF from Y to VS and lifts VOUT to 0.120 V at ff_hot with VDDL absent.
+     - Runs: startup (off_vout with VDDL present and absent). Development runs of the startup bench (schematic, after this change) gave 0.063 V at tt, 0.066 V at ss_cold and 0.070 V at ff_hot, with the start-up time and peak unchanged.
+     - It acts only while the decoded enable is low, outside the loop, and is off once ENH is high.
 
 3. Review of the first circuit and of the revised plan
 ======================================================
@@ -189,7 +193,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-20
      - VOUT rises to about 0.9 V while EN is low during a 1 us VIN ramp.
      - serious
-     - ldo_start decodes the enable on VIN and holds Y by default, and the droop path's pull-down waits for it. VOUT stays at 0.081 to 0.092 V at ss_cold and tt, but reaches 0.120 V at ff_hot with VDDL absent (whole sign-off run of commit 10152d2), mostly through the droop path's 5 pF from VS to Y. Pending.
+     - ldo_start decodes the enable on VIN and holds Y by default, and the droop path's pull-down waits for it. The whole sign-off run of commit 10152d2 still gave 0.120 V at ff_hot with VDDL absent, mostly through the droop path's 5 pF from VS to Y, so ldo_start now also discharges VOUT while the decoded enable is low (section 2).
      - Runs: startup, off_vout (project row) with VDDL present and absent.
    * - DR-21
      - Trim decisions taken while VOUT still settles.

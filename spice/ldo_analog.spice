@@ -29,7 +29,7 @@ xbias       VIN VSS ENH ENHB NB PB ldo_bias
 * Regulation loop
 * -----------------------------------------------------------------------------
 
-xstart      VIN VSS ENH ENHB Y ENA ldo_start
+xstart      VIN VSS ENH ENHB Y ENA VS ldo_start
 xassist     VIN VSS VREF VR FBC VS XO D T Y NB PB ENHB DLY ldo_assist
 xcore       VIN VSS VR FBC Y SENSEC NB PB XO XG NFD NFG D T ldo_core
 xfast       VIN VSS VS XO SENSEC NB PB ENHB DLY ldo_fast
