@@ -42,6 +42,13 @@ Bload   vout 0 i={iload} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4) + 
 Vprobe  vout vs dc 0 ac {probe_v}
 Iprobe  0 vs dc 0 ac {probe_i}
 
+* Replica of the tail's tracking sink MT1, driven through buffers so that it
+* loads nothing, for its saturation voltage once the core is extracted and
+* its devices are renumbered
+Etailg  tail_g 0 xdut.sense 0 1
+Etaild  tail_d 0 xdut.xopen.t 0 1
+xtail   tail_d tail_g 0 0 sg13_hv_nmos w=16u l=6u ng=2
+
 
 * ngspice stopped with "timestep too small" a few us after EN, during the
 * start-up of the regulator, at some step limits with the default trtol of 7
@@ -49,7 +56,7 @@ Iprobe  0 vs dc 0 ac {probe_i}
 
 .control
 op
-let tail_headroom = v(xdut.xopen.t) - @n.xdut.xopen.xcore.xmt1.nsg13_hv_nmos[vdss]
+let tail_headroom = v(xdut.xopen.t) - @n.xtail.nsg13_hv_nmos[vdss]
 echo "tail_headroom_v = $&tail_headroom"
 ac dec 40 100 1g
 wrdata loop_voltage.txt v(vout) i(vprobe)
