@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics logic regular deps test trim plots signoff clean
+.PHONY: all netlists schematics logic layout regular deps test trim plots signoff clean
 
 all: netlists logic
 
@@ -21,6 +21,18 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $*.sch > $(CURDIR)/build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "no netlist for $*"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout of the drawn core
+# -----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/ldo_core.gds
+
+build/gds/ldo_core.gds: layout/ldo_core.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/ldo_core.py $@
 
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim
