@@ -242,11 +242,12 @@ x = mim("NFG", "VIN", 18, x)                # shunt gate CNF
 resistor = place("rppd", {"w": "0.5u", "l": "38.35u", "b": 9, "ps": "0.18u"}, x + 6.62, low, 180)
 for net, end in (("Y", 0.25), ("YLS", 6.37)):
     strap(net, x + 6.62 - end, low + 0.28, "Metal1")
-right = max(row_right, x + 7.0)
-
+# tracks only as long as their taps, which keeps the follower's nets light
 for net, y in track_y.items():
     width = POWER if net in ("VIN", "VSS") else TRACK
-    box("Metal4", -1.00, y - width / 2, right + 1.00, y + width / 2)
+    taps = [x for other, x, *_ in straps + plate_straps if other == net]
+    left = -1.00 if net in PORTS else min(taps) - 1.00
+    box("Metal4", left, y - width / 2, max(taps) + 1.00, y + width / 2)
 
 # -----------------------------------------------------------------------------
 # Port labels
