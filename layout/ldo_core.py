@@ -1,12 +1,7 @@
 # -----------------------------------------------------------------------------
 # ldo_core.py  layout of the drawn core from the kit's PCells
 # -----------------------------------------------------------------------------
-"""Usage: $PYTHON_EXE layout/ldo_core.py build/gds/ldo_core.gds
-
-One row of devices with their taps, a bus of one Metal4 track a net below it,
-and the resistor and the MIM capacitors below the bus. Every device pin rises
-to Metal3 and runs straight down to its net's track.
-"""
+"""Usage: $PYTHON_EXE layout/ldo_core.py build/gds/ldo_core.gds"""
 import os
 import sys
 
@@ -21,7 +16,7 @@ import sg13g2_pycell_lib     # noqa: E402,F401  registers SG13_dev
 # -----------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -38,6 +33,12 @@ PITCH      = 1.20
 GAP        = 1.00
 ROW_TO_BUS = 3.00
 BUS_TO_LOW = 6.00
+ROW_HEIGHT = 11.00
+
+# MOS PCell geometry: first gate edge, stripe centre and gap between gates
+GATE_START = 0.34
+STRIPE     = 0.15
+GATE_GAP   = 0.38
 
 PORTS = "VIN VSS VR FB Y SENSE NB PB XO XG NFD NFG D T".split()
 NETS = PORTS + ["PT", "YLS", "F"]
@@ -49,8 +50,8 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 straps = []      # (net, x, bottom, top) of every Metal3 strap, checked for clashes
 
 
-def box(name, x1, y1, x2, y2, cell=top):
-    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, size):
@@ -71,7 +72,6 @@ def via(x, y, lower, upper):
 def place(pcell, params, x, y, rotation=0):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
-    return cell.dbbox()
 
 
 # -----------------------------------------------------------------------------
@@ -86,31 +86,31 @@ def mos(kind, nets, w, l, ng, x):
     first, second, gate = nets
     finger = w / ng
     place("nmosHV" if kind == "n" else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, 0)
-    pitch = l + 0.38
+    pitch = l + GATE_GAP
     for stripe in range(ng + 1):
-        pins.append((first if stripe % 2 == 0 else second, x + 0.15 + stripe * pitch, finger / 2, "Metal1"))
+        pins.append((first if stripe % 2 == 0 else second, x + STRIPE + stripe * pitch, finger / 2, "Metal1"))
 
     # gate bar
-    left, right = x + 0.34, x + 0.34 + (ng - 1) * pitch + l
-    box("GatPoly", left, -1.00, right, -0.18)
-    box("Metal1", left, -0.90, right, -0.50)
-    for finger_index in range(ng):
-        centre = x + 0.34 + finger_index * pitch + l / 2
-        square("Cont", centre, -0.70, 0.16)
-    pins.append((gate, x + 0.34 + l / 2, -0.70, "Metal1"))
-    return x + ng * pitch + 0.30 + GAP
+    start, end = x + GATE_START, x + GATE_START + (ng - 1) * pitch + l
+    box("GatPoly", start, -1.00, end, -0.18)
+    box("Metal1", start, -0.90, end, -0.50)
+    for index in range(ng):
+        square("Cont", start + index * pitch + l / 2, -0.70, 0.16)
+    pins.append((gate, start + l / 2, -0.70, "Metal1"))
+    return x + ng * pitch + 2 * STRIPE + GAP
 
 
 def dummy(w, l, x):
     """Shorted nmos dummy: stripes and gate joined on Metal1 to VSS."""
     place("nmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": 1}, x, 0)
-    box("GatPoly", x + 0.34, -1.00, x + 0.34 + l, -0.18)
-    square("Cont", x + 0.34 + l / 2, -0.70, 0.16)
-    box("Metal1", x + 0.07, -0.90, x + l + 0.61, -0.50)
+    box("GatPoly", x + GATE_START, -1.00, x + GATE_START + l, -0.18)
+    square("Cont", x + GATE_START + l / 2, -0.70, 0.16)
+    box("Metal1", x + STRIPE - 0.08, -0.90, x + STRIPE + l + GATE_GAP + 0.08, -0.50)
     for stripe in (0, 1):
-        box("Metal1", x + 0.07 + stripe * (l + 0.38), -0.90, x + 0.23 + stripe * (l + 0.38), 0.10)
-    pins.append(("VSS", x + 0.15, w / 2, "Metal1"))
-    return x + l + 0.68 + GAP
+        centre = x + STRIPE + stripe * (l + GATE_GAP)
+        box("Metal1", centre - 0.08, -0.90, centre + 0.08, 0.10)
+    pins.append(("VSS", x + STRIPE, w / 2, "Metal1"))
+    return x + l + GATE_GAP + 2 * STRIPE + GAP
 
 
 def tap(kind, x, height):
@@ -124,7 +124,6 @@ def tap(kind, x, height):
     return x + 1.00 + GAP
 
 
-ROW_HEIGHT = 11.0
 x = 0.0
 
 # pmos group in one well
@@ -239,9 +238,10 @@ x = mim("Y", "YLS", 26, x)                  # level-shift bypass CLS
 x = mim("NFG", "VIN", 18, x)                # shunt gate CNF
 
 # level-shift resistor, turned so that both ends face the bus
-resistor = place("rppd", {"w": "0.5u", "l": "38.35u", "b": 9, "ps": "0.18u"}, x + 6.62, low, 180)
+place("rppd", {"w": "0.5u", "l": "38.35u", "b": 9, "ps": "0.18u"}, x + 6.62, low, 180)
 for net, end in (("Y", 0.25), ("YLS", 6.37)):
     strap(net, x + 6.62 - end, low + 0.28, "Metal1")
+
 # tracks only as long as their taps, which keeps the follower's nets light
 for net, y in track_y.items():
     width = POWER if net in ("VIN", "VSS") else TRACK
