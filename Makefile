@@ -34,6 +34,10 @@ build/gds/ldo_core.gds: layout/ldo_core.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/ldo_core.py $@
 
+# picture of the drawn core for the documents
+doc/core_layout.png: build/gds/ldo_core.gds tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $< $@
+
 # -----------------------------------------------------------------------------
 # Trim logic for d_cosim
 # -----------------------------------------------------------------------------
