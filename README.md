@@ -17,6 +17,12 @@ mirror and a coupling capacitor, so no standing current enters the first stage.
 A 1:480 sense copy of the pass device adds load-proportional bias to the
 detector, the follower, stage 2 and the tail of stage 1.
 
+The amplifier's two stages, the follower with its level shift and C_C form the
+drawn core, ldo_core, whose extraction every bench of the regulator simulates.
+The detector and the feed-forward are the leaf ldo_fast, and the soft start,
+start-up assist, tail boosts and enable holds are the leaf ldo_assist. Both stay
+schematic.
+
 A separate droop path (ldo_droop) compares VS with its own average over about
 4 us. When VS falls some 20 to 30 mV below that average on a load step, it pulls the
 pass gate down and pushes current into X until stage 2 has taken the load over.
@@ -27,7 +33,8 @@ While EN is low, ldo_start holds the pass gate at VIN. It decodes the enable
 again on VIN and releases the hold only when the level shifter's outputs are
 both driven (ENH high and ENHB low), so that a shifter whose VDDL is absent or
 whose VIN is still ramping reads as disabled. The droop path's pull-down and
-push wait for the same decoded enable. After enable, X is held for about 2 us
+push wait for the same decoded enable, and VOUT is discharged to VSS while it
+is low. After enable, X is held for about 2 us
 while the bias settles, and the amplifier's reference then ramps from 0 V to
 VREF through an RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than
 125 mV low or about 47 mV high (thresholds set by the W/L ratios of two
@@ -42,14 +49,14 @@ code until reset. An override pin applies a tester code instead.
 
 ```
  VIN ──┬────────────────┬──────────────────────────────────┬──────────────────┐
-    ldo_bias        ldo_core                           ldo_pass         ldo_comparator
+    ldo_bias        ldo_core (drawn)                   ldo_pass         ldo_comparator
  EN ─[ldo_levelup]─► constant-gm   stage 1 ─► X ─► stage 2 ─► Y ─► M_pass ─► VOUT ── 100 pF
                    bias          ▲   ▲     ▲                  │       │ 1:480
                                  │   │  C_C ◄─ F ◄─ follower ◄┘       └─► SENSE ─► tracking bias
-                  VREF ─RC─► VR  FB  C_K ◄─ Z2 ◄─ mirror ◄─ detector (C_T from VS)
+  ldo_assist: VREF ─RC─► VR  FB  C_K ◄─ Z2 ◄─ mirror ◄─ detector (C_T from VS)    ldo_fast
                                  │                         ◄─ feed-forward (C_ps from VIN)
                           ldo_droop: VS against its average ─► pull-down on Y, push into X
- ldo_start: enable decoded on VIN ─► hold of Y at VIN, and enable of the droop path
+ ldo_start: enable decoded on VIN ─► hold of Y at VIN, VOUT discharge, enable of the droop path
     ldo_tapmux ◄── ldo_divider (rppd, 32 taps) ◄── VS (output sense)
         ▲ code via 5 x ldo_levelup ◄── ldo_trim (SystemVerilog) ◄── CLK, RST_N, OVR, OVR_CODE
  TRIM_REF ──► RC ──► ldo_comparator (StrongARM on VIN) ◄── RC ◄── VOUT
@@ -159,6 +166,11 @@ Two commands do all the set-up and work on a fresh machine:
 | `make trim` | netlists the schematics, compiles the trim logic and runs the main job: the whole regulator with its trim search at the typical corner |
 | `make test` | installs pytest and matplotlib if missing, then runs the measurement tests and the Icarus tests of the trim logic |
 
+`make layout` draws the core into build/gds/ldo_core.gds with the kit's
+PCells, from layout/ldo_core.py; the sign-off needs it. Its own configuration,
+signoff/ldo_core.toml, checks DRC, LVS and extraction and holds the follower's
+phase margin on the core alone.
+
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make plots`
 then draws the load-step and start-up waves of that run (VOUT, X, Y and F at
 each corner) into doc/loadstep.png and doc/startup.png. Another run folder is
@@ -168,17 +180,18 @@ named with `RUN=`.
 |---|---|
 | cells/ | xschem schematics of the leaf cells; cells/src holds the descriptions that tools/schgen.py types out |
 | spice/ | hand-written SPICE tops (ldo_analog, devcoreldo) and the logic's co-simulation wrapper |
+| layout/ | the KLayout script of the drawn core |
 | rtl/ | the trim logic |
 | benches/ | ngspice benches, the small-signal runner and the measurement code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
-| tests/ | measurement tests, logic tests, test cases written here |
+| tests/ | measurement tests, logic tests, test cases written here, planted faults |
 | doc/ | design review and design notes |
 
 The generated files are cells/*.sch (tools/schgen.py, from cells/src),
 cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py),
 doc/loops.md (tools/loop_table.py, from the folder of a whole sign-off run),
-and doc/loadstep.png and doc/startup.png (tools/plot_steps.py, from the same
-folder).
+doc/loadstep.png and doc/startup.png (tools/plot_steps.py, from the same
+folder), and doc/core_layout.png (tools/plot_layout.py, from the drawn core).
 Everything else is hand-written.
 
 ## 6. Open items
@@ -206,5 +219,6 @@ EN is low at ff_hot are missed as well.
 Not built yet: the revised loop and its start-up current, the loop runs with
 the biases forced to their peaks on an edge, the real-number model and its
 rows, the logic bench around the model, the OpenROAD flow and its slack rows,
-the drawn core and its rule rows, the four planted faults, and f_z and the
-pole positions of each loop.
+and two of the four planted faults (the circuit fault that must move a figure
+of the model, and the logic fault). The core is drawn as a first cut in one
+device row; ldo_fast, ldo_assist and the other leaves stay schematic.
