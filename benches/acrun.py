@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # acrun.py  small-signal bench run from a settled transient
 # -----------------------------------------------------------------------------
-"""Usage: acrun.py DECK [--tian] [--gain-at FREQUENCY]
+"""Usage: acrun.py DECK [--tian] [--gain-at FREQUENCY] [--poles]
 
 Runs DECK in two ngspice passes inside $SIGNOFF_DIR. The first pass replaces
 the deck's control block by a start-up transient and saves every node
@@ -12,7 +12,9 @@ regulator's latches and start-up loops defeat ngspice's own operating-point
 search. With --tian the loop gain of Tian's probe is reduced to its phase
 margin from loop_voltage.txt and loop_current.txt; with --gain-at (in Hz,
 an SI suffix allowed) the same files give the loop gain's magnitude there,
-printed as loop_gain_FREQUENCY.
+printed as loop_gain_FREQUENCY. With --poles the block transfers that
+poles.sp writes (poles_*.txt) are reduced to the slow-path zero and the
+poles of the regulator loop.
 """
 import os
 import re
@@ -75,25 +77,30 @@ def frequency_of(text):
 
 
 def options(argv):
-    """(deck, tian, gain frequency text or None) from the command line."""
+    """(deck, tian, gain frequency text or None, poles) from the command line."""
     if not argv or argv[0].startswith("-"):
         raise measure.MeasureError(__doc__)
-    deck, rest, tian, gain_at = argv[0], list(argv[1:]), False, None
+    deck, rest, tian, gain_at, poles = argv[0], list(argv[1:]), False, None, False
     while rest:
         word = rest.pop(0)
         if word == "--tian":
             tian = True
+        elif word == "--poles":
+            poles = True
         elif word == "--gain-at" and rest:
             gain_at = rest.pop(0)
             frequency_of(gain_at)
         else:
             raise measure.MeasureError(__doc__)
-    return deck, tian, gain_at
+    return deck, tian, gain_at, poles
 
 
 def main(argv):
-    deck, tian, gain_at = options(argv)
+    deck, tian, gain_at, poles = options(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
+    # A file left from an earlier run must not stand in for one this run failed to write
+    for name in measure.POLE_FILES if poles else []:
+        (folder / name).unlink(missing_ok=True)
     # The header comes last: its .param lines must win over the deck's defaults.
     header = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{os.environ["SIGNOFF_HEADER"]}"\n'
     title, _, body = deck_text(Path(deck)).partition("\n")
@@ -120,6 +127,9 @@ def main(argv):
         print(f"gain_max_db = {measure.max_gain_db(gains):.6g}")
     if gain_at:
         print(f"loop_gain_{gain_at} = {measure.gain_at(gains, frequency_of(gain_at)):.6g}")
+    if poles:
+        for name, value in measure.pole_figures(folder).items():
+            print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

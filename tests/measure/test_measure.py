@@ -130,8 +130,9 @@ def test_runner_refuses_garbled_options(argv):
 
 
 def test_runner_reads_its_options():
-    assert acrun.options(["deck.sp", "--gain-at", "100k", "--tian"]) == ("deck.sp", True, "100k")
-    assert acrun.options(["deck.sp"]) == ("deck.sp", False, None)
+    assert acrun.options(["deck.sp", "--gain-at", "100k", "--tian"]) == ("deck.sp", True, "100k", False)
+    assert acrun.options(["deck.sp"]) == ("deck.sp", False, None, False)
+    assert acrun.options(["deck.sp", "--poles"]) == ("deck.sp", False, None, True)
 
 
 def probe_runs(function):
