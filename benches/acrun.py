@@ -2,7 +2,7 @@
 # -----------------------------------------------------------------------------
 # acrun.py  small-signal bench run from a settled transient
 # -----------------------------------------------------------------------------
-"""Usage: acrun.py DECK [--tian] [--gain-at FREQUENCY] [--poles]
+"""Usage: acrun.py DECK [--tian] [--gain-at FREQUENCY] [--poles] [--edge EDGE_DECK]
 
 Runs DECK in two ngspice passes inside $SIGNOFF_DIR. The first pass replaces
 the deck's control block by a start-up transient and saves every node
@@ -14,8 +14,10 @@ margin from loop_voltage.txt and loop_current.txt; with --gain-at (in Hz,
 an SI suffix allowed) the same files give the loop gain's magnitude there,
 printed as loop_gain_FREQUENCY. With --poles the block transfers that
 poles.sp writes (poles_*.txt) are reduced to the slow-path zero and the
-poles of the regulator loop.
+poles of the regulator loop. With --edge, EDGE_DECK runs first, whole, and
+every 'force_NAME = number' that it prints becomes a .param of both passes.
 """
+import math
 import os
 import re
 import subprocess
@@ -77,14 +79,16 @@ def frequency_of(text):
 
 
 def options(argv):
-    """(deck, tian, gain frequency text or None, poles) from the command line."""
+    """(deck, tian, gain frequency text or None, poles, edge deck or None) from the command line."""
     if not argv or argv[0].startswith("-"):
         raise measure.MeasureError(__doc__)
-    deck, rest, tian, gain_at, poles = argv[0], list(argv[1:]), False, None, False
+    deck, rest, tian, gain_at, poles, edge = argv[0], list(argv[1:]), False, None, False, None
     while rest:
         word = rest.pop(0)
         if word == "--tian":
             tian = True
+        elif word == "--edge" and rest:
+            edge = rest.pop(0)
         elif word == "--poles":
             poles = True
         elif word == "--gain-at" and rest:
@@ -92,11 +96,29 @@ def options(argv):
             frequency_of(gain_at)
         else:
             raise measure.MeasureError(__doc__)
-    return deck, tian, gain_at, poles
+    return deck, tian, gain_at, poles, edge
+
+
+FORCE = re.compile(rf"^\s*(force_\w+)\s*=\s*({measure.NUMBER})\s*$")
+
+
+def forces(log):
+    """'.param force_NAME=VALUE' lines from the 'force_NAME = number' lines of an edge run."""
+    found = {}
+    for line in log.splitlines():
+        match = FORCE.match(line)
+        if match:
+            value = float(match[2])
+            if not math.isfinite(value) or value < 0:
+                raise measure.MeasureError(f"the edge run printed {match[1]} = {match[2]}")
+            found[match[1]] = value
+    if not found:
+        raise measure.MeasureError("the edge run printed no force_ figure")
+    return found
 
 
 def main(argv):
-    deck, tian, gain_at, poles = options(argv)
+    deck, tian, gain_at, poles, edge = options(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     # A file left from an earlier run must not stand in for one this run failed to write
     for name in measure.POLE_FILES if poles else []:
@@ -105,6 +127,14 @@ def main(argv):
     header = f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{os.environ["SIGNOFF_HEADER"]}"\n'
     title, _, body = deck_text(Path(deck)).partition("\n")
     circuit, control = split_control(body)
+
+    if edge:
+        edge_title, _, edge_body = deck_text(Path(edge)).partition("\n")
+        edge_circuit, edge_control = split_control(edge_body)
+        found = forces(run("edge", f"{edge_title}\n{edge_circuit}{header}{edge_control}.end\n", folder))
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        header += "".join(f".param {name}={value:.6g}\n" for name, value in found.items())
 
     settle = folder / "settle.ic"
     run("settle", f"{title}\n{circuit}{header}.control\n{SETTLE}\nwrnodev {settle}\n.endc\n.end\n", folder)

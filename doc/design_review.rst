@@ -213,8 +213,8 @@ whether its test exists and whether the fault is fixed.
    * - DR-24
      - A follower limited both ways drops C_C in ordinary use.
      - fatal
-     - A class-AB follower (sink gate driven from NFD through 0.5 pF) was built in the development branch; not on main. The loop run with biases forced to their peaks on an edge is not built.
-     - Runs: recovery and ripple rows. The forced-bias loop run is pending.
+     - A class-AB follower (sink gate driven from NFD through 0.5 pF) was built in the development branch; not on main. The present circuit is run with its biases forced to the peaks of an edge: loop_edge.sp takes the peaks of the sense current, the detector's current and the tail boosts over a 0.1 to 10 mA step and release, and loop_active.sp forces them by bench current sources. Development runs at the three corners (schematic with the core extracted) gave 55.7 to 80.1 deg at 0.1 mA and 91.7 to 104.6 deg at 10 mA. The droop path and the slewing current of stage 2 are not forced.
+     - Runs: recovery and ripple rows, loop_active (phase_margin_active, project row).
    * - DR-25
      - Y cannot keep its new level after an edge without the charge on C_C.
      - fatal
@@ -223,8 +223,8 @@ whether its test exists and whether the fault is fixed.
    * - DR-26
      - A reference ramped from 0 V leaves the loop open; a pre-bias of Y can run VOUT to VIN at zero load.
      - serious
-     - Not fixed on main (soft start kept).
-     - Runs: startup, settle (start-up part of settle_error). Pending.
+     - Not fixed on main (soft start kept). At zero load a development run at tt had not settled 40 us after EN, ending at 1.157 V after a 40.7% peak with VIN first.
+     - Runs: startup at 12 kOhm, 120 Ohm and zero load (startup_zero_load and startup_peak_zero_load, project rows), settle (start-up part of settle_error). Pending.
    * - DR-27
      - The release was budgeted with the light-load follower limit.
      - serious
@@ -246,5 +246,5 @@ whether its test exists and whether the fault is fixed.
    * - T-1
      - On the 0.1 to 10 mA step in 100 ns the pass gate must fall about 0.4 V while VOUT is at most 150 mV low, a gain from VS to Y of about 2.7 over the edge. At 10 mA such a linear path crosses unity near 240 MHz (hand estimate), and a capacitor from VS to Y gives less than 1.
      - fatal for the revised structure
-     - Seven attempts with linear and bounded paths undershot by 257 to 1137 mV or lost their margin at one load or another (design note on the revised loop structure). The present circuit meets the row only through its droop path. Open; decided outside the circuit.
+     - Seven attempts with linear and bounded paths undershot by 257 to 1137 mV or lost their margin at one load or another (design note on the revised loop structure). The present circuit meets the row only through its droop path. An integrating path needs less bandwidth, about 18 MHz, but it must move X at C_C times 2 to 4 mV/ns (4 to 20 uA at C_C of 2 to 5 pF) from an error of about 110 mV at the start of the edge, where the zero-load margin caps stage 1's tail at about 0.1 uA; a weak-inversion pair gives e to the power 110 mV over n U_T, about 20 times its tail, so 2 uA (hand estimates in the same note). Open; decided outside the circuit.
      - Development runs of the loadstep and loop benches on a local branch, tt; not CI runs.

@@ -123,16 +123,17 @@ def test_frequency_words(text, hertz):
 
 
 @pytest.mark.parametrize("argv", [[], ["--tian"], ["deck.sp", "--gain-at"], ["deck.sp", "--gain-at", "fast"],
-                                  ["deck.sp", "--other"]])
+                                  ["deck.sp", "--other"], ["deck.sp", "--edge"]])
 def test_runner_refuses_garbled_options(argv):
     with pytest.raises(measure.MeasureError):
         acrun.options(argv)
 
 
 def test_runner_reads_its_options():
-    assert acrun.options(["deck.sp", "--gain-at", "100k", "--tian"]) == ("deck.sp", True, "100k", False)
-    assert acrun.options(["deck.sp"]) == ("deck.sp", False, None, False)
-    assert acrun.options(["deck.sp", "--poles"]) == ("deck.sp", False, None, True)
+    assert acrun.options(["deck.sp", "--gain-at", "100k", "--tian"]) == ("deck.sp", True, "100k", False, None)
+    assert acrun.options(["deck.sp"]) == ("deck.sp", False, None, False, None)
+    assert acrun.options(["deck.sp", "--poles"]) == ("deck.sp", False, None, True, None)
+    assert acrun.options(["deck.sp", "--tian", "--edge", "edge.sp"]) == ("deck.sp", True, None, False, "edge.sp")
 
 
 def probe_runs(function):
@@ -216,3 +217,24 @@ def test_runner_makes_includes_absolute(tmp_path):
 ])
 def test_runner_takes_a_fallen_back_operating_point_as_a_failure(log, failed):
     assert bool(acrun.ERRORS.search(log)) == failed
+
+
+# -----------------------------------------------------------------------------
+# Forced biases from an edge run
+# -----------------------------------------------------------------------------
+
+def test_edge_forces_are_read_by_name():
+    log = "tran done\nforce_sense = 4.5e-06\nvout_light = 1.2\n  force_tail = 1e-06  \n"
+    assert acrun.forces(log) == {"force_sense": pytest.approx(4.5e-6), "force_tail": pytest.approx(1e-6)}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "VOUT is 0.3 V before the step, not in regulation\n",
+    "force_sense = -2e-06\n",
+    "force_sense = nan\n",
+    "force_sense = 1e400\n",
+])
+def test_an_edge_run_without_usable_forces_fails(log):
+    with pytest.raises(measure.MeasureError):
+        acrun.forces(log)
