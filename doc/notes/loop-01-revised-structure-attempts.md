@@ -12,7 +12,7 @@ From 0.1 to 10 mA the pass gate must fall about 0.4 V: an operating-point run of
 
 At 10 mA, a linear path of gain 2.7 from VS to Y, times gm/gds of 6.6, crosses unity near gm times 2.7 over 2 pi C_L, about 240 MHz (hand estimate), far above every pole of a detector, a mirror or the inner loop at microampere currents. A passive capacitor from VS to Y has no such pole but gives less than 1, because the pass gate's own 3.6 pF divides it.
 
-An integrating path fares better on bandwidth. With the pass current driven by a proportional gain K and an integral gain K_I from the error, a load ramp of slope S = 0.1 mA/ns leaves a steady error of S/K_I, so 150 mV needs K_I of about 6.7e5 A/(V s), and damping at 0.7 needs K near 12 mS: a natural frequency near 13 MHz and a crossover near 18 MHz, not 100 MHz (hand estimate). K_I, however, means that Y moves at 2 to 4 mV/ns while the error is about 110 mV, so the current into X must be C_C times that, 4 to 8 uA at 2 pF and 10 to 20 uA at 5 pF, from the start of the edge at 0.1 mA. There the zero-load margin caps stage 1's tail near 0.1 uA (tens of nanoamperes fixed and the sense part), and a weak-inversion pair that grows with the error gives about exp(0.1 V / (1.4 x 26 mV)), some 16 to 20 times its tail: 2 uA. The detector cannot make up the rest, because its current stops when VS stops falling, while the load is still ramping. Both figures are hand estimates.
+An integrating path fares better on bandwidth. With the pass current driven by a proportional gain K and an integral gain K_I from the error, a load ramp of slope S = 0.1 mA/ns leaves a steady error of S/K_I, so 150 mV needs K_I of about 6.7e5 A/(V s), and damping at 0.7 needs K near 12 mS: a natural frequency near 13 MHz and a crossover near 18 MHz, not 100 MHz (hand estimate). K_I, however, means that Y moves at 2 to 4 mV/ns while the error is about 110 mV, so the current into X must be C_C times that, 4 to 8 uA at 2 pF and 10 to 20 uA at 5 pF, from the start of the edge at 0.1 mA. There the zero-load margin caps stage 1's tail near 0.1 uA (tens of nanoamperes fixed and the sense part), and a weak-inversion pair that grows with the error gives about exp(0.1 V / (1.4 x 26 mV)), some 16 to 20 times its tail: 2 uA. The detector cannot make up the rest, because its current stops when VS stops falling, while the load is still ramping. The same holds for any current that follows the slope of VS, wherever it enters: a tail boost driven by a slope sensor on VS delivers a charge in proportion to the change of VS, as the detector does, and adds no integral action. Both figures are hand estimates.
 
 ## Attempts
 
