@@ -87,7 +87,7 @@ plots: deps
 	$(PYTHON) tools/plot_steps.py $(RUN) doc $(if $(NAME),--name "$(NAME)")
 
 # whole sign-off, as CI runs it
-signoff: netlists logic
+signoff: netlists logic layout
 	signoff run signoff/devcoreldo.toml
 
 clean:

@@ -6,8 +6,9 @@ The regulator's plan was reviewed before design work by reviewers with no part
 in it, who worked concrete cases through it by hand. A second review of the plan
 added four cases (R2-1 to R2-4). The table below keeps each finding with its
 failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. "Runs" names a bench of ``signoff/devcoreldo.toml``; every
-figure it gives comes from the schematic. Open items stand in ``signoff/pending``.
+that covers it. "Runs" names a bench of ``signoff/devcoreldo.toml``. Its
+figures come from the schematic, with the drawn core extracted from commit
+60e9654 on. Open items stand in ``signoff/pending``.
 The first circuit was reviewed again from the waveforms of its whole sign-off
 run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
 3 keeps those findings.
@@ -28,12 +29,12 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
      - A slow-path zero above crossover: stage 1 at 4 uA per side puts f_z near 8 MHz against an f_c of 1.75 MHz at 0.1 mA, a double integrator at crossover.
      - fatal
      - Stage 1 runs on a 0.1 uA fixed tail plus 1/12 of the sense current, and C_T is 1.5 pF, sized so that f_z = gm1/C_T falls under f_c at 0.1 mA. f_z itself has not been extracted from a run.
-     - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins are typed out in the table of loop crossovers. f_z and the individual pole positions are not extracted yet.
+     - Runs: loop at five loads and every corner, and the inner, follower and tracking loops at 0.1 and 10 mA. Their crossovers and margins, and f_z and the poles from the poles bench, are typed out in the table of loop crossovers. In the whole sign-off run of commit 60e9654, f_z lies at 0.093 to 0.13 f_c at 0.1 mA.
    * - DR-2
      - The plan's zero and four poles at 2.5 f_c leave no margin.
      - serious
      - Phase lost at f_c budgeted at 35 degrees.
-     - Runs: loop (phase_margin) and the table of loop crossovers. The per-pole table is not made yet.
+     - Runs: loop (phase_margin), poles, and the table of loop crossovers. In the run of commit 60e9654 the detector pole lies at 0.89 to 1.3 f_c and the mirror pole at 0.6 to 1.1 f_c at 0.1 mA, far under the plan's budget, while the margins are 72 deg or more.
    * - DR-3
      - Y held to ground by the inner loop leaves PSRR near 12 dB at 100 kHz.
      - serious
@@ -78,7 +79,7 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
      - The detector's lead is too narrow at 5 uA against 4 uA per side.
      - serious
      - Detector at 0.5 uA plus half the sense current, pair on 0.1 uA plus 1/12 of the sense current; the detector current no longer passes through stage 1.
-     - Runs: loop at 0.1 and 10 mA; iq.
+     - Runs: loop at 0.1 and 10 mA; iq; poles (detector pole).
    * - DR-12
      - Tail tracking empties the stage-1 tail at ss_cold, 10 mA.
      - serious
@@ -183,7 +184,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-18
      - Figures in the documents that no run printed.
      - moderate
-     - README and pending list figures name the run that printed them and come from the schematic. The crossover of about 42 MHz at 10 mA is set by the droop path's 5 pF from VS to Y: without it a scratch run at tt gave 25.5 MHz and 53 deg (design note on that capacitor).
+     - README and pending list figures name the run that printed them and its view (the schematic, with the core extracted from commit 60e9654 on). The crossover of about 42 MHz at 10 mA is set by the droop path's 5 pF from VS to Y: without it a scratch run at tt gave 25.5 MHz and 53 deg (design note on that capacitor).
      - The README's table and the pending list, read against the report of the run they name.
    * - DR-19
      - No row read the waveform after the first extremum.
@@ -193,7 +194,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-20
      - VOUT rises to about 0.9 V while EN is low during a 1 us VIN ramp.
      - serious
-     - ldo_start decodes the enable on VIN and holds Y by default, and the droop path's pull-down waits for it. The whole sign-off run of commit 10152d2 still gave 0.120 V at ff_hot with VDDL absent, mostly through the droop path's 5 pF from VS to Y, so ldo_start now also discharges VOUT while the decoded enable is low (section 2).
+     - ldo_start decodes the enable on VIN and holds Y by default, and the droop path's pull-down waits for it. The whole sign-off run of commit 10152d2 still gave 0.120 V at ff_hot with VDDL absent, mostly through the droop path's 5 pF from VS to Y, so ldo_start now also discharges VOUT while the decoded enable is low (section 2). The whole sign-off run of commit 60e9654 gives 0.063 to 0.070 V.
      - Runs: startup, off_vout (project row) with VDDL present and absent.
    * - DR-21
      - Trim decisions taken while VOUT still settles.
@@ -213,7 +214,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-24
      - A follower limited both ways drops C_C in ordinary use.
      - fatal
-     - A class-AB follower (sink gate driven from NFD through 0.5 pF) was built in the development branch; not on main. The present circuit is run with its biases forced to the peaks of an edge: loop_edge.sp takes the peaks of the sense current, the detector's current and the tail boosts over a 0.1 to 10 mA step and release, and loop_active.sp forces them by bench current sources. Development runs at the three corners (schematic with the core extracted) gave 55.7 to 80.1 deg at 0.1 mA and 91.7 to 104.6 deg at 10 mA. The droop path and the slewing current of stage 2 are not forced.
+     - A class-AB follower (sink gate driven from NFD through 0.5 pF) was built in the development branch; not on main. The present circuit is run with its biases forced to the peaks of an edge: loop_edge.sp takes the peaks of the sense current, the detector's current and the tail boosts over a 0.1 to 10 mA step and release, and loop_active.sp forces them by bench current sources. The whole sign-off run of commit 60e9654 gives 55.7 to 80.1 deg at 0.1 mA and 91.7 to 104.6 deg at 10 mA. The droop path and the slewing current of stage 2 are not forced.
      - Runs: recovery and ripple rows, loop_active (phase_margin_active, project row).
    * - DR-25
      - Y cannot keep its new level after an edge without the charge on C_C.
@@ -223,7 +224,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-26
      - A reference ramped from 0 V leaves the loop open; a pre-bias of Y can run VOUT to VIN at zero load.
      - serious
-     - Not fixed on main (soft start kept). At zero load a development run at tt had not settled 40 us after EN, ending at 1.157 V after a 40.7% peak with VIN first.
+     - Not fixed on main (soft start kept). At zero load the whole sign-off run of commit 60e9654 settles only at ss_cold (36.8 us, 28.5% peak); at tt and ff_hot VOUT ends near 1.09 V with EN first.
      - Runs: startup at 12 kOhm, 120 Ohm and zero load (startup_zero_load and startup_peak_zero_load, project rows), settle (start-up part of settle_error). Pending.
    * - DR-27
      - The release was budgeted with the light-load follower limit.

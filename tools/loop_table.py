@@ -119,7 +119,7 @@ def main(argv):
     intro = (
         "The table below gives the crossover frequency and phase margin of each of the four loops "
         "of the regulator at every corner and load that its bench runs. The figures come from the "
-        f"schematic, from {name}. The regulator loop is broken at the output sense node, the inner "
+        f"schematic with the drawn core extracted, from {name}. The regulator loop is broken at the output sense node, the inner "
         "loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and "
         "the tracking loop in the sense line. \"Not run\" marks a load that the bench does not run, "
         "and \"no crossover\" a loop whose gain stays under 1.")

@@ -155,7 +155,7 @@ def window(waves, start, stop, zero, corner):
 # -----------------------------------------------------------------------------
 
 def footnote(figure, run, corners, run_name=None):
-    figure.text(0.01, 0.005, f"Run: {run_name or Path(run).resolve().name}; corners {', '.join(corners)}; schematic",
+    figure.text(0.01, 0.005, f"Run: {run_name or Path(run).resolve().name}; corners {', '.join(corners)}; schematic, core extracted",
                 fontsize=7, color="0.3")
 
 

@@ -66,10 +66,12 @@ code until reset. An override pin applies a tester code instead.
 
 The table below gives, for every row that has a bench, the worst figure over
 the corners and loads at which the row is held. Every figure comes from the
-schematic, since no layout is drawn yet, and from the whole sign-off run of CI
-on 2026-12-25 (`.ci/run` on a clean clone of commit 10152d2 with an empty
-HOME, which ran `signoff run signoff/devcoreldo.toml` in 1336 s on 8 cores).
-The corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot
+whole sign-off run of CI on 2026-12-26 (`.ci/run` on a clean clone of commit
+60e9654 with an empty HOME, which ran `signoff run signoff/devcoreldo.toml` in
+1590 s on 8 cores). In that run every bench simulated the drawn core ldo_core
+from its extraction and every other block from its schematic; signoff's own
+tables label such a run "schematic", since not every block is drawn. The
+corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot
 (VIN 1.8 V, 100 C), each with the VIN that the row names. The verdict of that
 run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 
@@ -80,47 +82,70 @@ run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 | Smallest trim step | at least 4 mV | 4.79 mV | ss_cold, 1 mA | met |
 | Largest trim step | at most 7 mV | 6.34 mV | ff_hot, 1 mA | met |
 | Trim reversals | 0 | 0 | every corner | met |
-| Undershoot, 0.1 to 10 mA in 100 ns | at most 150 mV | 129.4 mV | ff_hot, VIN 1.5 V | met |
-| Phase margin, 0.1 to 10 mA | at least 45 deg | 74.0 deg | ff_hot, 1 mA | met |
-| Follower phase margin | at least 45 deg | 95.8 deg | ff_hot, 0.1 mA | met |
-| PSRR at 100 kHz, 10 mA | at least 20 dB | 7.3 dB | ff_hot, VIN 1.5 V | missed |
-| Quiescent current | at most 120 uA | 60.5 uA | tt | met |
-| Start-up to 2% | at most 20 us | 35.0 us | ss_cold, 12 kOhm | missed |
+| Undershoot, 0.1 to 10 mA in 100 ns | at most 150 mV | 129.1 mV | ff_hot, VIN 1.5 V | met |
+| Phase margin, 0.1 to 10 mA | at least 45 deg | 71.7 deg | ff_hot, 1 mA | met |
+| Follower phase margin | at least 45 deg | 95.4 deg | tt, 0.1 mA | met |
+| PSRR at 100 kHz, 10 mA | at least 20 dB | 7.2 dB | ff_hot, VIN 1.5 V | missed |
+| Quiescent current | at most 120 uA | 60.4 uA | tt | met |
+| Start-up to 2% | at most 20 us | 31.7 us | tt, 12 kOhm | missed |
 | Bias start-up | at most 5 us | 1.21 us | ss_cold, 0.1 us ramp | met |
 | Comparator offset sigma, 30 seeds | at most 2.5 mV | 1.11 mV | tt | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
-| Phase margin at zero load (project) | at least 45 deg | 63.0 deg | ss_cold | met |
-| Inner-loop phase margin (project) | at least 45 deg | 56.6 deg | ff_hot, 0.1 mA | met |
+| LU.b distance to a substrate tie | at most 20 um | 11.34 um | drawn core | met |
+| Spacings beside wide metal under the rule | 0 | 0 | drawn core | met |
+| Phase margin at zero load (project) | at least 45 deg | 63.1 deg | ss_cold | met |
+| Phase margin, biases forced to an edge's peaks (project) | at least 45 deg | 55.7 deg | ff_hot, 0.1 mA | met |
+| Inner-loop phase margin (project) | at least 45 deg | 56.2 deg | ff_hot, 0.1 mA | met |
 | Tracking-loop phase margin (project) | at least 45 deg | no crossover | every corner | met |
 | Stage-1 tail headroom at 10 mA (project) | at least 0.15 V | 0.165 V | ss_cold | met |
-| Settling before a trim decision (project) | at most 0.5 mV | 11.2 mV | ss_cold, bit 4 down | missed |
+| Settling before a trim decision (project) | at most 0.5 mV | 11.3 mV | ss_cold, bit 4 down | missed |
 | Start-up peak (project) | at most 5% | 23.8% | ss_cold, 12 kOhm | missed |
-| VOUT while EN is low (project) | at most 0.1 V | 0.120 V | ff_hot, VDDL absent | missed |
-| Ring ratio, 1 to 1.1 mA (project) | at most 0.3 | 0.021 | ss_cold | met |
-| Release overshoot (project) | at most 120 mV | 612.9 mV | ss_cold, VIN 1.8 V | missed |
-| Recovery to 2% after each edge (project) | at most 5 us | 12 us (whole hold) | tt and ff_hot at VIN 1.8 V, ss_cold at 1.5 V; no figure in the other three runs | missed |
-| Step 15 us after enable (project) | at most 150 mV | 709.7 mV; not in regulation at tt and ff_hot | ss_cold, VIN 1.5 V | missed |
-| Ripple in the last 5 us of each hold (project) | at most 5 mV | 240.6 mV | tt, VIN 1.8 V | missed |
-| Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | tt | met |
-| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1924 to 1.2019 V | tt, 10 mA | met |
+| Start-up to 2% at zero load (project) | at most 20 us | 36.8 us; not in regulation at tt and ff_hot with EN first | ss_cold | missed |
+| Start-up peak at zero load (project) | at most 5% | 28.5%; no figure at tt and ff_hot | ss_cold | missed |
+| VOUT while EN is low (project) | at most 0.1 V | 0.070 V | ff_hot, VDDL absent | met |
+| Ring ratio, 1 to 1.1 mA (project) | at most 0.3 | 0.025 | ss_cold | met |
+| Release overshoot (project) | at most 120 mV | 613.0 mV | ss_cold, VIN 1.8 V | missed |
+| Recovery to 2% after each edge (project) | at most 5 us | 12 us (whole hold) | ss_cold, VIN 1.5 V, and ff_hot, VIN 1.8 V; no figure in the three runs whose early step finds VOUT out of regulation | missed |
+| Step 15 us after enable (project) | at most 150 mV | 1154.8 mV | tt, VIN 1.5 V; not in regulation at ff_hot, VIN 1.5 V | missed |
+| Ripple in the last 5 us of each hold (project) | at most 5 mV | 244.3 mV | tt, VIN 1.8 V | missed |
+| Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | every corner | met |
+| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1918 to 1.2022 V | tt, 10 mA | met |
 
-The rows of the model, the logic bench, the flow and the drawn core have no
-bench yet and stand in the pending list. The stretch rows are reported and not
-bound: undershoot 129.4 mV against 80 mV, PSRR 14.1 dB at tt against 30 dB.
-Beside the PSRR row the bench prints the loop gain at 100 kHz (12.4 at ff_hot,
-19.3 at tt) and Y/VIN with FB held at AC ground (0.977 at 9.6 deg at ff_hot).
-The crossovers of the four loops at each corner and load are in the table of
-loop crossovers. The waves of the load step and of the start-up at the three
-corners, drawn from the same run, are doc/loadstep.png and doc/startup.png;
-they show the ring after the step at ff_hot, VOUT at VIN for microseconds
-after the release, and a start-up that overshoots at every corner. The plots
-do not draw the steps to and from zero load. In the same run's waves, VOUT
-oscillates at 2 to 8 MHz with 42 to 241 mV peak to peak through the whole
-hold after the step from zero load back to 0.1 mA, at every corner and both
-VINs, and at ss_cold it already swings by about 110 mV in the zero-load hold
-(figures read from loadstep_waves.txt by a short script outside the project).
-This is a limit cycle of the kind DR-22 describes; the hold ripple row reads
-it, and the ring row, which steps only between 1 and 1.1 mA, does not.
+The drawn core passes its own configuration, `signoff/ldo_core.toml`, with
+SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, 520 fF of
+extracted wiring on 29338 um2 (184.2 by 159.3 um), and a follower phase margin
+on the core alone of 65.8 deg at worst (tt, 0.1 mA, extracted). Its picture is
+doc/core_layout.png. Both planted faults (the bias's arm capacitor left out,
+and the tie strips of the core's NMOS group left out) were caught.
+
+The rows of the model, the logic bench and the flow have no bench yet and
+stand in the pending list. The stretch rows are reported and not bound:
+undershoot 129.1 mV against 80 mV, PSRR 15.9 dB at tt against 30 dB. Beside
+the PSRR row the bench prints the loop gain at 100 kHz and Y/VIN with FB held
+at AC ground. The table of loop crossovers (doc/loops.md) gives the crossover
+and margin of the four loops at each corner and load, and now the slow-path
+zero and the poles of the regulator loop at 0.1 and 10 mA from the poles
+bench. In the present circuit the detector pole lies at 0.3 to 1.3 times the
+crossover and the stage-1 mirror pole at 0.2 to 1.1 times it, far under the
+architecture's targets of 8 and 15 times, while the measured margins are 72
+deg or more; at 10 mA the crossover of about 40 MHz is set by the droop path's
+5 pF from VS to Y, which the two-path loop model of the architecture does not
+contain.
+
+The waves of the load step and of the start-up at the three corners, drawn
+from the same run, are doc/loadstep.png and doc/startup.png. They show, after
+the step, a ring for about 1 us at tt and ss_cold and for the whole 5 us at
+ff_hot, then VOUT sitting 50 to 100 mV low while stage 1 lifts X; VOUT at VIN
+for microseconds after the release; and a start-up that overshoots at every
+corner. The plots do not draw the steps to and from zero load. In the previous
+whole run (commit 10152d2, schematic) VOUT oscillated at 2 to 8 MHz through
+the whole hold after the step from zero load back to 0.1 mA, at every corner
+and both VINs (figures read from its loadstep_waves.txt by a short script
+outside the project). A development run of this circuit with the core
+extracted, plotted the same way, showed at tt a 5 MHz ring of about 50 mV
+peak to peak that decays over the 12 us hold while VOUT drifts from 1.22 to
+1.14 V. These are the faults of DR-14, DR-15 and DR-22, which the droop path
+causes; the hold ripple row reads them.
 
 ## 3. Ports
 
@@ -206,19 +231,27 @@ tail proportional to the load, and no droop path, window or timer) was built on
 a development branch and is not on main. In seven attempts it undershot the
 0.1 to 10 mA step by 257 mV or more against the specification's 150 mV, while
 the present circuit meets that row only through its droop path. The design
-note on the revised loop structure gives the attempts and the estimate behind
-them (finding T-1 of the design review): on a 100 ns edge into 100 pF, a linear
-path needs a gain of about 2.7 from VS to the pass gate, which at 10 mA would
-cross unity near 240 MHz. The faults that the review found in the present
-circuit (DR-14, DR-15, DR-17, DR-21, DR-22) therefore stay open, and the rows
-that show them are missed: the release overshoot, the recovery after each edge,
-the ripple in each hold, the step 15 us after enable, and the settling before
-each trim decision. PSRR at 100 kHz, the start-up time and peak, and VOUT while
-EN is low at ff_hot are missed as well.
+note on the revised loop structure gives the attempts and the estimates behind
+them (finding T-1 of the design review). On a 100 ns edge into 100 pF, a
+proportional path needs a gain of about 2.7 from VS to the pass gate, which at
+10 mA would cross unity near 240 MHz. An integrating path needs less
+bandwidth, but at the start of the edge it must move X at several
+microamperes from a stage-1 tail that the zero-load margin holds near 0.1 uA.
+Landing the revised structure would miss a row that is met now, so it waits
+for a decision on those bounds.
 
-Not built yet: the revised loop and its start-up current, the loop runs with
-the biases forced to their peaks on an edge, the real-number model and its
-rows, the logic bench around the model, the OpenROAD flow and its slack rows,
-and two of the four planted faults (the circuit fault that must move a figure
-of the model, and the logic fault). The core is drawn as a first cut in one
-device row; ldo_fast, ldo_assist and the other leaves stay schematic.
+The faults that the review found in the present circuit (DR-14, DR-15, DR-17,
+DR-21, DR-22, DR-26) therefore stay open, and the rows that show them are
+missed: the release overshoot, the recovery after each edge, the ripple in
+each hold, the step 15 us after enable, the settling before each trim
+decision, and the start-up at zero load. PSRR at 100 kHz and the start-up
+time and peak at 12 kOhm are missed as well.
+
+Not built yet: the revised loop and its start-up current, the real-number
+model and its rows, the logic bench around the model, the OpenROAD flow and
+its slack rows, and two of the four planted faults (the circuit fault that
+must move a figure of the model, and the logic fault). The loop run with
+forced biases covers the present circuit's sense line, detector and tail
+boosts, not its droop path or the slewing current of stage 2. The core is
+drawn as a first cut in one device row; ldo_fast, ldo_assist and the other
+leaves stay schematic.
