@@ -103,7 +103,7 @@ FORCE = re.compile(rf"^\s*(force_\w+)\s*=\s*({measure.NUMBER})\s*$")
 
 
 def forces(log):
-    """'.param force_NAME=VALUE' lines from the 'force_NAME = number' lines of an edge run."""
+    """NAME to value of the 'force_NAME = number' lines of an edge run; each must be finite and not negative."""
     found = {}
     for line in log.splitlines():
         match = FORCE.match(line)

@@ -49,6 +49,16 @@ Etailg  tail_g 0 xdut.sense 0 1
 Etaild  tail_d 0 xdut.xopen.t 0 1
 xtail   tail_d tail_g 0 0 sg13_hv_nmos w=16u l=6u ng=2
 
+* Peak biases of a load edge for the loop_active bench, which gets them from
+* loop_edge.sp through acrun.py --edge; zero in the plain loop bench. The sense
+* line carries the tracking bias of stage 1, stage 2, the follower and the
+* detector, and the detector's own current and the tail boosts come on top.
+* They start after EN, so that the start-up of the settling run is the usual one.
+.param force_sense=0 force_det=0 force_tail=0
+Iforce_sense vin xdut.sense dc {force_sense} pwl(0 0 4u 0 5u {force_sense})
+Iforce_det   xdut.xopen.xfast.sd 0 dc {force_det} pwl(0 0 4u 0 5u {force_det})
+Iforce_tail  xdut.xopen.t 0 dc {force_tail} pwl(0 0 4u 0 5u {force_tail})
+
 
 * ngspice stopped with "timestep too small" a few us after EN, during the
 * start-up of the regulator, at some step limits with the default trtol of 7

@@ -111,6 +111,9 @@ def main(argv):
                 entries.append(cell(figures(log), log) if log.is_file() else "not run")
             rows.append(f"| {corner} | {label} | " + " | ".join(entries) + " |")
     pole_rows = [pole_row(run, corner, load) for corner in CORNERS for load in POLE_LOADS]
+    # signoff leaves the drawn core's extraction as netlists/ldo_core.spice
+    extracted = (run / "netlists" / "ldo_core.spice").is_file()
+    view = "schematic with the drawn core extracted" if extracted else "schematic"
     header = ("| Corner | Load | Regulator loop | Inner loop | Follower | Tracking loop |\n"
               "|---|---|---|---|---|---|")
     pole_header = ("| Corner | Load | f_c | Slow-path zero | Detector pole | Mirror pole | FB line pole "
@@ -119,7 +122,7 @@ def main(argv):
     intro = (
         "The table below gives the crossover frequency and phase margin of each of the four loops "
         "of the regulator at every corner and load that its bench runs. The figures come from the "
-        f"schematic with the drawn core extracted, from {name}. The regulator loop is broken at the output sense node, the inner "
+        f"{view}, from {name}. The regulator loop is broken at the output sense node, the inner "
         "loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and "
         "the tracking loop in the sense line. \"Not run\" marks a load that the bench does not run, "
         "and \"no crossover\" a loop whose gain stays under 1.")

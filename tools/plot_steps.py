@@ -154,8 +154,13 @@ def window(waves, start, stop, zero, corner):
 # Figures
 # -----------------------------------------------------------------------------
 
+def view(run):
+    """How the run simulated the drawn core: signoff leaves its extraction as netlists/ldo_core.spice."""
+    return "schematic, core extracted" if (Path(run) / "netlists" / "ldo_core.spice").is_file() else "schematic"
+
+
 def footnote(figure, run, corners, run_name=None):
-    figure.text(0.01, 0.005, f"Run: {run_name or Path(run).resolve().name}; corners {', '.join(corners)}; schematic, core extracted",
+    figure.text(0.01, 0.005, f"Run: {run_name or Path(run).resolve().name}; corners {', '.join(corners)}; {view(run)}",
                 fontsize=7, color="0.3")
 
 

@@ -31,6 +31,17 @@ def test_table_values_in_their_columns(tmp_path):
     assert row == "| tt | 1mA | 2.5 MHz, 62 deg | 72.5 MHz, 48 deg | not run | no crossover |"
 
 
+def test_view_follows_the_run_folder(tmp_path):
+    make_run(tmp_path, {("loop", "tt_iload_1m"): "pm_deg = 61.5\ncrossover_hz = 2.5e6\n"})
+    out = tmp_path / "loops.md"
+    loop_table.main([str(tmp_path), str(out)])
+    assert "come from the schematic, from" in out.read_text()
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "ldo_core.spice").write_text(".subckt ldo_core\n.ends\n")
+    loop_table.main([str(tmp_path), str(out)])
+    assert "come from the schematic with the drawn core extracted, from" in out.read_text()
+
+
 def test_log_without_figures_fails(tmp_path):
     make_run(tmp_path, {("loop", "tt_iload_1m"): "pm_deg = 61.5\ncrossover = garbled\n"})
     with pytest.raises(SystemExit):

@@ -146,6 +146,15 @@ def test_footnote_names_the_run(tmp_path):
     figure = plot_steps.startup_figure(run, "CI of commit abc1234")
     texts = " ".join(text.get_text() for text in figure.texts)
     assert "Run: CI of commit abc1234" in texts and "folder" not in texts
+    assert texts.endswith("; schematic")
+
+
+def test_footnote_names_an_extracted_core(tmp_path):
+    run = make_run(tmp_path / "folder", ["tt"])
+    (run / "netlists").mkdir()
+    (run / "netlists" / "ldo_core.spice").write_text(".subckt ldo_core\n.ends\n")
+    figure = plot_steps.startup_figure(run)
+    assert " ".join(text.get_text() for text in figure.texts).endswith("; schematic, core extracted")
     with pytest.raises(SystemExit):
         plot_steps.main([str(run), str(tmp_path / "doc"), "--name"])
 
