@@ -127,25 +127,36 @@ and margin of the four loops at each corner and load, and now the slow-path
 zero and the poles of the regulator loop at 0.1 and 10 mA from the poles
 bench. In the present circuit the detector pole lies at 0.3 to 1.3 times the
 crossover and the stage-1 mirror pole at 0.2 to 1.1 times it, far under the
-architecture's targets of 8 and 15 times, while the measured margins are 72
+architecture's targets of 8 and 15 times, while the measured margins are 71.7
 deg or more; at 10 mA the crossover of about 40 MHz is set by the droop path's
 5 pF from VS to Y, which the two-path loop model of the architecture does not
 contain.
 
 The waves of the load step and of the start-up at the three corners, drawn
-from the same run, are doc/loadstep.png and doc/startup.png. They show, after
-the step, a ring for about 1 us at tt and ss_cold and for the whole 5 us at
-ff_hot, then VOUT sitting 50 to 100 mV low while stage 1 lifts X; VOUT at VIN
-for microseconds after the release; and a start-up that overshoots at every
-corner. The plots do not draw the steps to and from zero load. In the previous
-whole run (commit 10152d2, schematic) VOUT oscillated at 2 to 8 MHz through
-the whole hold after the step from zero load back to 0.1 mA, at every corner
-and both VINs (figures read from its loadstep_waves.txt by a short script
-outside the project). A development run of this circuit with the core
-extracted, plotted the same way, showed at tt a 5 MHz ring of about 50 mV
-peak to peak that decays over the 12 us hold while VOUT drifts from 1.22 to
-1.14 V. These are the faults of DR-14, DR-15 and DR-22, which the droop path
-causes; the hold ripple row reads them.
+from the same run, are doc/loadstep.png and doc/startup.png. The waves of all
+four load edges at both VINs and of the start-up at zero load were also read
+from the final CI run (commit b3d7e5e, the same figures in every row) by a
+short script outside the project. They show faults that the rows read only
+in part:
+
+- After the step to 10 mA, VOUT rings for about 1 us at tt and ss_cold and
+  through the whole 12 us hold at ff_hot (71 mV peak to peak at its end, VIN
+  1.5 V), and sits 60 to 110 mV low (1.089 to 1.141 V) 1 to 5 us after the
+  edge while stage 1 lifts X.
+- After the release to 0.1 mA, VOUT sits at VIN for about 4 us and then never
+  comes back into regulation for the rest of the run (36 us, through the hold
+  at zero load and the step back to 0.1 mA). At VIN 1.8 V its mean over the
+  last 5 us is 1.39 to 1.57 V, and at VIN 1.5 V it is 1.33 V at ss_cold.
+- At zero load and after the step back to 0.1 mA, VOUT oscillates through
+  every hold: 29 to 116 mV peak to peak at zero load and 50 to 244 mV after
+  the step back, at every corner and both VINs. Y swings by up to 0.7 V. These
+  are limit cycles of the droop path.
+- Started at zero load, VOUT peaks at 1.63 V at tt and 1.50 V at ss_cold, and
+  over the last 10 us of the run it still oscillates by 88 mV peak to peak at
+  tt and 202 mV at ss_cold.
+
+These are the faults of DR-14, DR-15, DR-22 and DR-26, which the droop path
+and the start-up circuits cause; only the revised loop structure removes them.
 
 ## 3. Ports
 
