@@ -164,7 +164,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-14
      - The 10 to 0.1 mA release drives VOUT to VIN for about 5 us and ends in a growing oscillation.
      - fatal
-     - Not fixed on main. The revised structure (class-AB stage 2 and follower, two-sided detector, no droop path) brought the release to 160 mV in a development run, with the undershoot at 257 mV. In the final CI run (commit b3d7e5e, core extracted), VOUT does not come back into regulation in the 36 us after the release at any corner: its mean over the last 5 us of the run is 1.39 to 1.57 V at VIN 1.8 V and 1.33 V at ss_cold, VIN 1.5 V (waves read by a short script outside the project).
+     - Not fixed on main. The revised structure (class-AB stage 2 and follower, two-sided detector, no droop path) brought the release to 160 mV in a development run, with the undershoot at 257 mV. In the whole sign-off run of commit b3d7e5e (core extracted), VOUT does not come back into regulation in the 36 us after the release at any corner: its mean over the last 5 us of the run is 1.39 to 1.57 V at VIN 1.8 V and 1.33 V at ss_cold, VIN 1.5 V (waves read by a short script outside the project).
      - Runs: loadstep at VIN 1.5 and 1.8 V, rows release_overshoot, recovery_us and hold_ripple_mv (project rows). Pending.
    * - DR-15
      - The 0.1 to 10 mA step rings near 43 MHz and then sits 80 to 110 mV low for 5 to 10 us.
@@ -204,7 +204,7 @@ whether its test exists and whether the fault is fixed.
    * - DR-22
      - A relaxation oscillation after a step from 0.1 mA to zero load at ss_cold.
      - fatal
-     - Not fixed on main. In the final CI run (commit b3d7e5e, core extracted), VOUT oscillates through the zero-load hold by 29 to 116 mV peak to peak, and after the step back to 0.1 mA by 50 to 244 mV, at every corner and both VINs (waves read by a short script outside the project).
+     - Not fixed on main. In the whole sign-off run of commit b3d7e5e (core extracted), VOUT oscillates through the zero-load hold by 29 to 116 mV peak to peak, and after the step back to 0.1 mA by 50 to 244 mV, at every corner and both VINs (waves read by a short script outside the project).
      - Runs: loadstep steps 0.1 mA to zero and back, with the recovery and ripple rows; loop at zero load (phase_margin_zero_load, project row). Pending.
    * - DR-23
      - The loop rules of the plan contradict each other at 10 mA; zero load is not in the loop bench.

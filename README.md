@@ -135,7 +135,7 @@ contain.
 The waves of the load step and of the start-up at the three corners, drawn
 from the same run, are doc/loadstep.png and doc/startup.png. The waves of all
 four load edges at both VINs and of the start-up at zero load were also read
-from the final CI run (commit b3d7e5e, the same figures in every row) by a
+from the whole sign-off run of commit b3d7e5e (the same figures in every row) by a
 short script outside the project. They show faults that the rows read only
 in part:
 
