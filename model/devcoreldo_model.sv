@@ -247,9 +247,10 @@ module devcoreldo_model #(
     i_pull       = droop_current(droop, 1'b1);
     i_push       = droop_current(droop, 1'b0);
 
-    // gate drive: X steers Y through C_C, the droop path and C_follow act on Y
-    dy = (i_slow + i_fast - i_push) / c_c * dt + (c_follow * dvout - i_pull * dt) / (c_y + c_follow);
-    dy = clip(dy, -slew_fall * dt, slew_rise * dt);
+    // gate drive: stage 2 moves Y as X asks through C_C, within its own slew;
+    // the droop path and C_follow act on Y directly
+    dy = clip((i_slow + i_fast - i_push) / c_c * dt, -slew_fall * dt, slew_rise * dt)
+       + (c_follow * dvout - i_pull * dt) / (c_y + c_follow);
 
     vout_last = vout;
     vout      = max0(vout + dvout);

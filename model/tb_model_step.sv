@@ -25,6 +25,7 @@ module tb_model_step;
   string      blocks;
   string      waves;
   int         wave_file = 0;
+  int         wave_count = 0;
 
   devcoreldo_model #(.STEP_NS(T_STEP)) model (
     .vin, .iload, .trim_ref, .en, .code(5'd16), .strobe, .vout, .y, .iin, .cmp
@@ -38,8 +39,6 @@ module tb_model_step;
   real vout_heavy;
   real vout_low  = 10.0;
   real vout_high = 0.0;
-  real level [2];
-  real last_out [2];
 
   // load ramp, light to heavy and back
   always #(T_STEP) begin
@@ -57,8 +56,8 @@ module tb_model_step;
       vout_low = vout;
     if ($realtime > T_RISE + T_HOLD && $realtime <= T_RISE + 2 * T_HOLD && vout > vout_high)
       vout_high = vout;
-    if (wave_file != 0 && $realtime > T_RISE - 1e3)
-      $fwrite(wave_file, "%.3f %.6f %.6f\n", $realtime, vout, y);
+    if (wave_file != 0 && $realtime > T_RISE - 1e3 && ++wave_count % 20 == 0)
+      $fwrite(wave_file, "%.9e %.6f %.6f\n", $realtime * 1e-9, vout, y);
   end
 
   // mean of VOUT over a window
@@ -75,12 +74,6 @@ module tb_model_step;
     mean = sum / count;
   endtask
 
-  // last time in a hold that VOUT lies outside 2% of its final level
-  function automatic real recovery_us(real start, real stop, real final_level, real last);
-    if (last <= start) return 0.0;
-    if (last >= stop - 2 * T_STEP) return (stop - start) * 1e-3;
-    return (last - start) * 1e-3;
-  endfunction
 
   initial begin
     if (!$value$plusargs("blocks=%s", blocks)) $fatal(1, "no +blocks=FILE");
