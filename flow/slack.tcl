@@ -2,9 +2,9 @@
 # slack.tcl  worst slacks of the routed trim logic at one corner
 # -----------------------------------------------------------------------------
 
-# Reads the final database and its SPEF (OpenRCX, the platform's rules, one
-# RC corner for both Liberty corners) with only the named corner's Liberty.
-# Environment: TRIM_ODB, TRIM_SPEF, TRIM_SDC, TRIM_LIBERTY, TRIM_CORNER.
+# The final database is timed with only the named corner's Liberty and with
+# the flow's final SPEF. That SPEF is OpenRCX's from the platform's rules, one
+# RC corner, so both Liberty corners see the same parasitics.
 
 foreach name {TRIM_ODB TRIM_SPEF TRIM_SDC TRIM_LIBERTY TRIM_CORNER} {
     if {![info exists ::env($name)]} { error "$name is not set" }
