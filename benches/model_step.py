@@ -64,6 +64,11 @@ Vxoc     xo_c 0 0.8
 Vxgc     xg_c 0 {xg_drive}
 Vyc      y_c 0 0.9
 Isense   0 sense_c {i_sense}
+
+* divider, tap lines open
+xdivider vs_div 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
++        t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 ldo_divider
+Vdiv     vs_div 0 1.2
 """
 
 CONTROL = """\
@@ -108,8 +113,20 @@ meas tran tau_end when gap=$&gap_end fall=1 td=20n
 let tau = tau_end - 11n
 echo "tau_average_s = $&tau"
 
-* stage 2 at its limits
+* divider resistance
 alterparam droop=0
+reset
+op
+let r_divider = -1.2 / i(vdiv)
+echo "r_divider_ohm = $&r_divider"
+let code = 0
+while code < 32
+  let ratio = v(t$&code) / 1.2
+  echo "divider_ratio $&code $&ratio"
+  let code = code + 1
+end
+
+* stage 2 at its limits
 alterparam xg_drive={vdd}
 reset
 op
@@ -218,10 +235,12 @@ def block_figures(log, sweep, sweep_low, vin):
             gate[float(words[1])] = float(words[2])
         elif words[:1] == ["droop_currents"] and len(words) == 4:
             droop.append((float(words[1]), float(words[2]), float(words[3])))
-    for name in ("tau_average_s", "stage2_sink_a", "stage2_source_a"):
+        elif words[:1] == ["divider_ratio"] and len(words) == 3:
+            figures[f"ratio_{int(float(words[1])):02d}"] = float(words[2])
+    for name in ("tau_average_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm"):
         figures[name] = figure(log, name)
-    if len(droop) != len(DROOPS) or not gate:
-        raise measure.MeasureError("the block session printed too few droop or gate lines")
+    if len(droop) != len(DROOPS) or not gate or any(f"ratio_{code:02d}" not in figures for code in range(32)):
+        raise measure.MeasureError("the block session printed too few droop, gate or divider lines")
 
     # pass table, VSG rising, and its output conductance at 10 mA
     points = sorted((vin - y, current) for y, current in sweep)
@@ -284,6 +303,21 @@ def paths(folder):
 # Runs
 # -----------------------------------------------------------------------------
 
+def small_signal(folder, name, deck, arguments, current):
+    """(folder, output) of acrun.py on deck at a load current, in a folder of its own."""
+    sub = folder / name
+    sub.mkdir(exist_ok=True)
+    header = sub / "header.spice"
+    header.write_text(Path(os.environ["SIGNOFF_HEADER"]).read_text() + f".param iload={current:g}\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(sub), SIGNOFF_HEADER=str(header))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/acrun.py"), str(ROOT / deck)] + arguments,
+                          env=env, capture_output=True, text=True, cwd=ROOT)
+    (sub / "acrun.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"{deck} at {current:g} A failed; see {sub / 'acrun.log'}")
+    return sub, done.stdout
+
+
 def ngspice(name, text, folder):
     return acrun.run(name, text, folder)
 
@@ -325,29 +359,27 @@ def main():
     thermal = BOLTZMANN_Q * (temp + 273.15)
     tails = {}
     for name, current in LOADS.items():
-        sub = folder / f"poles_{name}"
-        sub.mkdir(exist_ok=True)
-        sub_header = sub / "header.spice"
-        sub_header.write_text(header_path.read_text() + f".param iload={current:g}\n")
-        env = dict(os.environ, SIGNOFF_DIR=str(sub), SIGNOFF_HEADER=str(sub_header))
-        done = subprocess.run([sys.executable, str(ROOT / "benches/acrun.py"), str(ROOT / "benches/poles.sp"), "--poles"],
-                              env=env, capture_output=True, text=True, cwd=ROOT)
-        (sub / "acrun.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise measure.MeasureError(f"the poles run at {current:g} A failed; see {sub / 'acrun.log'}")
+        sub, out = small_signal(folder, f"poles_{name}", "benches/poles.sp", ["--poles"], current)
         beta_gm, k_ct = paths(sub)
-        f_det = figure(done.stdout, "f_det_hz")
-        tails[name] = beta_gm * 2 * SLOPE_FACTOR * thermal / (1.1 / 1.2)
+        f_det = figure(out, "f_det_hz")
+        tails[name] = beta_gm * 2 * SLOPE_FACTOR * thermal / figures["ratio_16"]
         print(f"beta_gm1_{name}_s = {beta_gm:.6g}")
         print(f"k_ct_{name}_f = {k_ct:.6g}")
         print(f"f_det_{name}_hz = {f_det:.6g}")
         if name == "light":
             figures["k_ct_f"] = k_ct
             figures["f_detector_hz"] = f_det
+            vout = figure(out, "vout_dc_v")
+            supply = figure(out, "vin_current_a")
+            figures["iq_a"] = supply - current - vout / figures["r_divider_ohm"]
     slope = (tails["heavy"] - tails["light"]) / (LOADS["heavy"] - LOADS["light"])
     figures["tail_per_load"] = slope
     figures["tail_fixed_a"] = tails["light"] - slope * LOADS["light"]
     figures["n_pair"] = SLOPE_FACTOR
+
+    # pass gate against VIN with FB held, at 10 mA
+    _, out = small_signal(folder, "psrr_heavy", "benches/psrr.sp", ["--gain-at", "100k"], LOADS["heavy"])
+    figures["ff_gain"] = figure(out, "vy_vin_open_100k")
     figures["temp_c"] = temp
 
     blocks = folder / "blocks.txt"

@@ -78,7 +78,9 @@ Cyh     xdut.y 0 {y_hold}
 .control
 op
 let vout_dc = v(vout)
+let vin_current = -i(vvin)
 echo "vout_dc_v = $&vout_dc"
+echo "vin_current_a = $&vin_current"
 if vout_dc gt 1.1 and vout_dc lt 1.3
   set regulating
 end

@@ -55,6 +55,8 @@ module devcoreldo_model #(
   real tail_boost      = 20e-6;
   real n_pair          = 1.3;
 
+  real ff_gain         = 1.0;
+
   real k_ct            = 1e-12;
   real f_detector      = 3e6;
 
@@ -150,6 +152,7 @@ module devcoreldo_model #(
     else if (name == "tail_per_load") tail_per_load = value;
     else if (name == "tail_boost_a" ) tail_boost = value;
     else if (name == "n_pair"       ) n_pair = value;
+    else if (name == "ff_gain"        ) ff_gain = value;
     else if (name == "k_ct_f"       ) k_ct = value;
     else if (name == "f_detector_hz") f_detector = value;
     else if (name == "tau_average_s") tau_average = value;
@@ -214,6 +217,7 @@ module devcoreldo_model #(
   real dvout;
   real dy;
   real vout_last;
+  real vin_last;
 
   initial begin
     vout         = 0.0;
@@ -221,6 +225,7 @@ module devcoreldo_model #(
     i_fast       = 0.0;
     vout_average = 0.0;
     vout_last    = 0.0;
+    vin_last     = 0.0;
     cmp          = 1'b0;
     iin          = 0.0;
   end
@@ -250,9 +255,11 @@ module devcoreldo_model #(
     // gate drive: stage 2 moves Y as X asks through C_C, within its own slew;
     // the droop path and C_follow act on Y directly
     dy = clip((i_slow + i_fast - i_push) / c_c * dt, -slew_fall * dt, slew_rise * dt)
-       + (c_follow * dvout - i_pull * dt) / (c_y + c_follow);
+       + (c_follow * dvout - i_pull * dt) / (c_y + c_follow)
+       + ff_gain * (vin - vin_last);
 
     vout_last = vout;
+    vin_last  = vin;
     vout      = max0(vout + dvout);
     y         = en ? clip(y + dy, 0.0, vin) : vin;
     iin       = i_pass + (en ? iq : 0.0);
