@@ -37,7 +37,7 @@ BOLTZMANN_Q = 8.617333e-5
 
 BLOCKS = """\
 * model_step blocks: pass device, droop path, stage 2
-.param droop=0 y_pass=0.9 xg_drive=0.8 i_sense=0.2u
+.param droop=0 y_pass=0.9 xg_drive=0.8 i_sense=0.2u y_ac=0
 
 Vvin     vin 0 {vdd}
 Venh     enh 0 {vdd}
@@ -53,7 +53,7 @@ Vsense   sense_pass 0 0.5
 xbias_d  vin 0 enh enhb nb_d pb_d ldo_bias
 xdroop   vin 0 vs_d y_d x_d enhb nb_d pb_d vin ldo_droop
 Vvsd     vs_d 0 pwl(0 1.2 10n 1.2 11n {1.2 - droop})
-Vyd      y_d 0 0.9
+Vyd      y_d 0 dc 0.9 ac {y_ac}
 Vxd      x_d 0 0.8
 
 * stage 2 of the core, gate driven and output held
@@ -62,7 +62,7 @@ xcore    vin 0 vr_c vr_c y_c sense_c nb_c pb_c xo_c xg_c nf_c nf_c d_c t_c ldo_c
 Vvrc     vr_c 0 1.1
 Vxoc     xo_c 0 0.8
 Vxgc     xg_c 0 {xg_drive}
-Vyc      y_c 0 0.9
+Vyc      y_c 0 dc 0.9 ac {y_ac}
 Isense   0 sense_c {i_sense}
 
 * divider, tap lines open
@@ -91,6 +91,16 @@ foreach level {y_levels}
   let c_gate = imag(i(vypass)) / (2 * pi * 1meg)
   echo "gate_capacitance $level $&c_gate"
 end
+
+* the other blocks on Y: stage 2 with the follower, and the droop path
+alterparam y_ac=1
+reset
+ac lin 1 1meg 1meg
+let c_core = -imag(i(vyc)) / (2 * pi * 1meg)
+let c_droop = -imag(i(vyd)) / (2 * pi * 1meg)
+echo "y_capacitance_core_f = $&c_core"
+echo "y_capacitance_droop_f = $&c_droop"
+alterparam y_ac=0
 
 * droop path currents 40 ns after a step of VS
 foreach step {droops}
@@ -237,7 +247,8 @@ def block_figures(log, sweep, sweep_low, vin):
             droop.append((float(words[1]), float(words[2]), float(words[3])))
         elif words[:1] == ["divider_ratio"] and len(words) == 3:
             figures[f"ratio_{int(float(words[1])):02d}"] = float(words[2])
-    for name in ("tau_average_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm"):
+    for name in ("tau_average_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm",
+                 "y_capacitance_core_f", "y_capacitance_droop_f"):
         figures[name] = figure(log, name)
     if len(droop) != len(DROOPS) or not gate or any(f"ratio_{code:02d}" not in figures for code in range(32)):
         raise measure.MeasureError("the block session printed too few droop, gate or divider lines")
@@ -262,7 +273,7 @@ def block_figures(log, sweep, sweep_low, vin):
         figures[f"pull_i_{n:02d}"] = max(pull_rest - pull, 0.0)
         figures[f"push_i_{n:02d}"] = max(push - push_rest, 0.0)
 
-    figures["c_y_f"] = max(abs(value) for value in gate.values())
+    figures["c_y_pass_f"] = max(abs(value) for value in gate.values())
     return figures
 
 
@@ -350,7 +361,9 @@ def main():
     figures["c_c_f"] = figure(log, "capacitance_cc")
     figures["c_follow_f"] = figure(log, "capacitance_cfollow")
 
-    # stage 2's drive over the whole gate node
+    # Y's own capacitance, C_follow apart, and stage 2's drive over all of it
+    figures["c_y_f"] = (figures.pop("c_y_pass_f") + figures.pop("y_capacitance_core_f")
+                        + figures.pop("y_capacitance_droop_f") - figures["c_follow_f"])
     load = figures["c_y_f"] + figures["c_follow_f"]
     figures["slew_fall_vps"] = figures.pop("stage2_sink_a") / load
     figures["slew_rise_vps"] = figures.pop("stage2_source_a") / load
