@@ -376,7 +376,8 @@ def block_figures(log):
 
 
 def write_blocks(path, figures):
-    path.write_text("".join(f"{name} {figures[name]:.9g}\n" for name in BLOCK_FIGURES))
+    """The model's inputs; VOUT at the operating point is a check of the session, not one of them."""
+    path.write_text("".join(f"{name} {figures[name]:.9g}\n" for name in BLOCK_FIGURES if name != "vout_v"))
 
 
 # -----------------------------------------------------------------------------

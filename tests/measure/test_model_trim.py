@@ -94,7 +94,7 @@ def test_blocks_file(tmp_path):
     path = tmp_path / "blocks.txt"
     model_trim.write_blocks(path, model_trim.block_figures(session_log()))
     rows = [line.split() for line in path.read_text().splitlines()]
-    assert [name for name, _ in rows] == model_trim.BLOCK_FIGURES
+    assert [name for name, _ in rows] == [name for name in model_trim.BLOCK_FIGURES if name != "vout_v"]
     values = {name: float(value) for name, value in rows}
     assert values["amp_offset_v"] == pytest.approx(3.544041920e-4, rel=1e-8)
     assert values["ratio_16"] == pytest.approx(0.916539251, rel=1e-8)
