@@ -112,6 +112,19 @@ foreach step {droops}
   echo "droop_currents $step $&pull $&push"
 end
 
+* response time of the pull, from a 100 mV step
+alterparam droop=0.1
+reset
+tran 0.1n 60n
+meas tran pull_rest find i(vyd) at=10n
+meas tran pull_end find i(vyd) at=60n
+let pull_mark = pull_rest + 0.632 * (pull_end - pull_rest)
+* The crossing is searched after the edge, since C_follow's displacement
+* current flows through the same source during it.
+meas tran pull_time when i(vyd)=$&pull_mark fall=1 td=11.2n
+let tau_pull = pull_time - 11n
+echo "tau_pull_s = $&tau_pull"
+
 * average of the droop path, from a 50 mV step
 alterparam droop=0.05
 reset
@@ -247,7 +260,7 @@ def block_figures(log, sweep, sweep_low, vin):
             droop.append((float(words[1]), float(words[2]), float(words[3])))
         elif words[:1] == ["divider_ratio"] and len(words) == 3:
             figures[f"ratio_{int(float(words[1])):02d}"] = float(words[2])
-    for name in ("tau_average_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm",
+    for name in ("tau_average_s", "tau_pull_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm",
                  "y_capacitance_core_f", "y_capacitance_droop_f"):
         figures[name] = figure(log, name)
     if len(droop) != len(DROOPS) or not gate or any(f"ratio_{code:02d}" not in figures for code in range(32)):
@@ -263,7 +276,8 @@ def block_figures(log, sweep, sweep_low, vin):
         figures[f"pass_vsg_{n:02d}"] = vsg
         figures[f"pass_i_{n:02d}"] = current
     heavy = min(points, key=lambda point: abs(point[1] - LOADS["heavy"]))
-    figures["pass_lambda"] = (low[round(heavy[0], 6)] / heavy[1] - 1.0) / -0.1
+    figures["pass_lambda"] = (low[round(heavy[0], 6)] / heavy[1] - 1.0) / 0.1
+    figures["pass_vsd_v"] = vin - 1.2
 
     # droop path: pull out of Y and push into X above their standing currents
     droop.sort()
@@ -274,6 +288,9 @@ def block_figures(log, sweep, sweep_low, vin):
         figures[f"push_i_{n:02d}"] = max(push - push_rest, 0.0)
 
     figures["c_y_pass_f"] = max(abs(value) for value in gate.values())
+
+    # a pull that answers within the 1 ns edge of the step gets the edge's own time
+    figures["tau_pull_s"] = max(figures["tau_pull_s"], 0.5e-9)
     return figures
 
 

@@ -43,6 +43,7 @@ module devcoreldo_model #(
   real pass_i   [PASS_POINTS];
   int  pass_points     = 0;
   real pass_lambda     = 0.8;
+  real pass_vsd        = 0.3;
 
   real c_y             = 8e-12;
   real c_follow        = 5e-12;
@@ -65,6 +66,7 @@ module devcoreldo_model #(
   real push_i   [DROOP_POINTS];
   int  droop_points    = 0;
   real tau_average     = 4e-6;
+  real tau_pull        = 2e-9;
 
   // ---------------------------------------------------------------------------
   // Default curves
@@ -142,6 +144,7 @@ module devcoreldo_model #(
     else if (name == "c_out_f"      ) c_out = value;
     else if (name == "r_divider_ohm") r_divider = value;
     else if (name == "iq_a"         ) iq = value;
+    else if (name == "pass_vsd_v"     ) pass_vsd = value;
     else if (name == "pass_lambda"  ) pass_lambda = value;
     else if (name == "c_y_f"        ) c_y = value;
     else if (name == "c_follow_f"   ) c_follow = value;
@@ -155,6 +158,7 @@ module devcoreldo_model #(
     else if (name == "ff_gain"        ) ff_gain = value;
     else if (name == "k_ct_f"       ) k_ct = value;
     else if (name == "f_detector_hz") f_detector = value;
+    else if (name == "tau_pull_s"     ) tau_pull = value;
     else if (name == "tau_average_s") tau_average = value;
     else set_figure = 0;
   endfunction
@@ -171,14 +175,31 @@ module devcoreldo_model #(
     clip = value < low ? low : (value > high ? high : value);
   endfunction
 
-  // pass current against VSG, log-linear between the table's points
-  function automatic real pass_current(real vsg);
+  // Pass current against VSG and VSD. The table holds the current at the VSD
+  // of its sweep, log-linear between its points. Away from that VSD the current
+  // scales with (1 + lambda VSD) tanh(VSD / VDSAT), VDSAT = 2 I / gm from the
+  // table's own slope, so it falls in triode and reverses when VOUT is above VIN.
+  function automatic real pass_current(real vsg, real vsd);
     int n;
     real share;
-    if (vsg <= pass_vsg[0]) return pass_i[0] * $exp((vsg - pass_vsg[0]) / (n_pair * thermal_voltage()));
-    for (n = 1; n < pass_points - 1 && vsg > pass_vsg[n]; n++);
-    share = (vsg - pass_vsg[n - 1]) / (pass_vsg[n] - pass_vsg[n - 1]);
-    return $exp($ln(pass_i[n - 1]) + share * ($ln(pass_i[n]) - $ln(pass_i[n - 1])));
+    real slope;
+    real swept;
+    real vdsat;
+    if (vsg <= pass_vsg[0]) begin
+      slope     = 1.0 / (n_pair * thermal_voltage());
+      swept     = pass_i[0] * $exp((vsg - pass_vsg[0]) * slope);
+    end else begin
+      for (n = 1; n < pass_points - 1 && vsg > pass_vsg[n]; n++);
+      slope     = ($ln(pass_i[n]) - $ln(pass_i[n - 1])) / (pass_vsg[n] - pass_vsg[n - 1]);
+      share     = (vsg - pass_vsg[n - 1]) / (pass_vsg[n] - pass_vsg[n - 1]);
+      swept     = $exp($ln(pass_i[n - 1]) + share * ($ln(pass_i[n]) - $ln(pass_i[n - 1])));
+    end
+    vdsat = 2.0 / slope;
+    return swept * drain_factor(vsd, vdsat) / drain_factor(pass_vsd, vdsat);
+  endfunction
+
+  function automatic real drain_factor(real vsd, real vdsat);
+    drain_factor = (1.0 + pass_lambda * max0(vsd)) * $tanh(vsd / vdsat);
   endfunction
 
   // droop path currents against droop, linear between the table's points
@@ -223,6 +244,8 @@ module devcoreldo_model #(
     vout         = 0.0;
     y            = 0.0;
     i_fast       = 0.0;
+    i_pull       = 0.0;
+    i_push       = 0.0;
     vout_average = 0.0;
     vout_last    = 0.0;
     vin_last     = 0.0;
@@ -234,7 +257,7 @@ module devcoreldo_model #(
     dt = STEP_NS * 1e-9;
 
     // pass device and rail
-    i_pass = en ? pass_current(vin - y) * (1.0 + pass_lambda * max0(vin - vout)) : 0.0;
+    i_pass = en ? pass_current(vin - y, vin - vout) : 0.0;
     dvout  = (i_pass - iload * vout / (vout + 0.05) - vout / r_divider) * dt / c_out;
 
     // stage 1, tail proportional to the load and growing with the error
@@ -249,8 +272,8 @@ module devcoreldo_model #(
     // droop path against the average of VS
     vout_average = vout_average + (vout - vout_average) * clip(dt / tau_average, 0.0, 1.0);
     droop        = vout_average - vout;
-    i_pull       = droop_current(droop, 1'b1);
-    i_push       = droop_current(droop, 1'b0);
+    i_pull       = i_pull + (droop_current(droop, 1'b1) - i_pull) * clip(dt / tau_pull, 0.0, 1.0);
+    i_push       = i_push + (droop_current(droop, 1'b0) - i_push) * clip(dt / tau_pull, 0.0, 1.0);
 
     // gate drive: stage 2 moves Y as X asks through C_C, within its own slew;
     // the droop path and C_follow act on Y directly

@@ -63,15 +63,15 @@ def session_log(pull_at_rest=-2e-6, push_at_rest=1e-10):
     for n, droop in enumerate(model_step.DROOPS):
         lines.append(f"droop_currents {droop:.2f} {pull_at_rest - 1e-5 * n} {push_at_rest + 1e-6 * n}")
     lines += [f"divider_ratio {code} {0.93 - 0.004 * code}" for code in range(32)]
-    lines += ["tau_average_s = 4.5E-06", "stage2_sink_a = 4e-4", "stage2_source_a = 3e-5",
+    lines += ["tau_average_s = 4.5E-06", "tau_pull_s = 3e-9", "stage2_sink_a = 4e-4", "stage2_source_a = 3e-5",
               "r_divider_ohm = 2.4e5",
               "y_capacitance_core_f = 2e-12", "y_capacitance_droop_f = 6e-12"]
     return "\n".join(lines)
 
 
 def pass_sweep(vin, drain_drop=0.0):
-    """(Y, current) rising with VSG, 1% lower for each 0.1 V of drain drop."""
-    return [(vin - 0.2 - 0.025 * n, 1e-6 * 1.3 ** n * (1 - 0.1 * drain_drop / 0.1)) for n in range(41)]
+    """(Y, current) rising with VSG, 10% higher for each 0.1 V that the drain is lower."""
+    return [(vin - 0.2 - 0.025 * n, 1e-6 * 1.3 ** n * (1 + drain_drop)) for n in range(41)]
 
 
 def test_block_figures_known():
@@ -84,7 +84,7 @@ def test_block_figures_known():
     assert figures["ratio_16"] == pytest.approx(0.93 - 0.064)
     assert figures["pass_vsg_00"] < figures["pass_vsg_01"]
     assert figures["pass_i_00"] < figures["pass_i_01"]
-    # 10% less current at 0.1 V lower drain: lambda of +1 per volt
+    # 10% more current with the drain 0.1 V lower: lambda of +1 per volt
     assert figures["pass_lambda"] == pytest.approx(1.0, rel=1e-6)
 
 
