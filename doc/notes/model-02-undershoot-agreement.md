@@ -1,0 +1,25 @@
+# Model undershoot against the transistors: attempts
+
+The model_undershoot_agreement row compares the model's undershoot on the 0.1 to 10 mA step at VIN 1.5 V with the transistor load step of the same model_step run, and allows 15%. The transistor figure at tt is 115.3 mV (schematic with the core extracted). All figures below are from `signoff sim signoff/devcoreldo.toml model_step --corner tt` runs of this session.
+
+## Attempt 1: first cut
+
+The model took the pass current from a DC sweep of ldo_pass, the droop path's pull and push from the settled value 40 ns after a step of VS, the gate capacitance of the pass device alone as Y's load, and one slew limit on the whole rate of Y.
+
+Result: 94.5 mV against 115.3 mV, 18.0% apart. The release overshoot was 560 mV against 311 mV, because the pass current did not reverse once VOUT rose above VIN.
+
+## Attempt 2: gate node and pass device
+
+Y's capacitance now counts every block on Y (stage 2 with the follower's input, the droop path, the pass gate), the pass current falls in triode and reverses above VIN, and stage 2's slew limit acts on its own path only, not on the droop path's pull.
+
+Result: 95.9 mV, 16.8% apart. The overshoot was 292 mV against 311 mV. Y still fell about 35 mV further than on transistors 15 ns into the edge.
+
+## Attempt 3: response time of the pull
+
+A 100 mV step of VS shows that the pull current reaches 63% of its settled value about 3 ns after the edge. The model had applied the settled value at once. The pull now follows its table through a first-order lag with that time, measured from the same block run. A first measurement of the time read C_follow's displacement current during the edge, which flows through the same bench source, and gave a negative time; the crossing is now searched after the edge.
+
+Result: 117.7 mV against 115.3 mV at tt (2.1% apart) and 135.9 mV against 129.1 mV at ff_hot (5.2%), both with the pull's time measured at 3.3 ns at tt. The row is met at those corners in these development runs; the whole sign-off run gives the figure of every corner.
+
+## What the model still leaves out
+
+The model returns to 2% within 0.1 to 0.8 us after either edge, while the transistors take 5.4 to 7.5 us in the same runs (tt and ff_hot). The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
