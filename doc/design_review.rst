@@ -88,8 +88,8 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
    * - DR-13
      - Model mismatch runs could fill CI.
      - minor
-     - One ngspice session per seed, once the model exists.
-     - CI prints the time of the whole sign-off run. The model is not built yet.
+     - One ngspice session per seed measures the amplifier offset, the 32 divider ratios and the comparator offset of that seed.
+     - model_trim, 200 seeds at tt. CI prints the time of the whole sign-off run, and the README records it.
    * - R2-1
      - A 0.1 to 10 mA step at ss_cold: once C_C is released the follower takes X back before the load has finished ramping.
      - serious
@@ -99,7 +99,7 @@ run (DR-14 to DR-22), and the revised plan once more (DR-23 to DR-27); section
      - Mismatch of the detector and feed-forward standing currents in the stage-1 mirror exceeds the trim range.
      - serious
      - Fixed: both currents drain into their own diode and reach X through C_K (20 pF); no standing current enters stage 1's balance.
-     - Runs: trim, steps. The 200-seed model run with the amplifier offset is not built yet.
+     - Runs: trim, steps, and model_trim with each seed's amplifier offset (row vout_trimmed_model_3sigma and the project row trim_code_at_rail).
    * - R2-3
      - A load release at VIN 1.8 V drives VOUT towards VIN for microseconds.
      - serious
