@@ -38,10 +38,11 @@ VOUT_RANGE = (1.1, 1.3)
 LOOP_TOLERANCE  = 20e-6
 INPUT_TOLERANCE = 50e-6
 
-# Comparator search: 20.48 mV halved 11 times is 10 uV
+# Comparator search: 20.48 mV halved 9 times is 40 uV, a twentieth of the
+# offset's sigma; each trial costs about 1.6 s of a seed's session
 SEARCH_LOW    = -10.24e-3
 SEARCH_HIGH   = 10.24e-3
-SEARCH_TRIALS = 11
+SEARCH_TRIALS = 9
 
 LOOP_FIGURES  = ["amp_offset_v", "vout_v", "vr_v"]
 RATIO_FIGURES = [f"ratio_{code:02d}" for code in range(CODES)]
