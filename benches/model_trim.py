@@ -143,7 +143,6 @@ TAPS = " ".join(f"t{tap}" for tap in range(CODES))
 
 CIRCUIT = f"""\
 .param iload = 1m
-.param cmp_input = {TRIM_REF}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -183,6 +182,22 @@ Bload    vout 0 i={{iload}} * pwr(max(v(vout), 0), 4) / (pwr(max(v(vout), 0), 4)
 .nodeset v(vout)=1.2 v(fb)=1.1 v(y)={{vdd - 0.68}} v(x)=0.86 v(d)={{vdd - 0.78}}
 .nodeset v(t)=0.44 v(nf)=0.545 v(sense)=0.59
 {{mux_nodesets}}
+"""
+
+# The comparator is a circuit of its own in the same session, so that the
+# bisection's transients do not also evaluate the amplifier loop (1.6 s a
+# trial against 0.45 s alone). A seed given before the header's wins, and the
+# comparator takes its own, so that its draws are not those of the loop
+# circuit's first devices.
+COMPARATOR_SEED = 1000000
+
+COMPARATOR_CIRCUIT = f"""\
+.param cmp_input = {TRIM_REF}
+
+Vvin    vin      0 {{vdd}}
+Vvddl   vddl_src 0 {{vddl}}
+Rvddl   vddl_src vddl 2
+xvddl_decap vddl 0 cap_cmim w=82u l=82u
 
 * -----------------------------------------------------------------------------
 * Trim comparator, fed as in the comparator bench
@@ -228,6 +243,13 @@ print amp_offset_v
 print vout_v
 print vr_v
 {{ratio_lines}}
+
+* -----------------------------------------------------------------------------
+* Comparator at its operating point
+* -----------------------------------------------------------------------------
+
+source {{comparator_deck}}
+op
 let inm_offset = v(inp) - v(inm)
 set inm_offset = $&inm_offset
 
@@ -296,7 +318,15 @@ end
 """
 
 
-def session_deck(netlist, header, code=MID_CODE):
+def comparator_deck(netlist, header, seed=None):
+    """Deck text of the comparator's circuit, with a seed of its own ahead of the header's."""
+    own_seed = f".option seed={COMPARATOR_SEED + seed}\n" if seed is not None else ""
+    return ("* model_trim session: trim comparator\n"
+            f"{COMPARATOR_CIRCUIT}\n{own_seed}"
+            f'.include "{netlist}"\n.include "{header}"\n.end\n')
+
+
+def session_deck(netlist, header, code=MID_CODE, comparator="comparator.cir"):
     """Deck text of the whole session; the header comes last so that its .param lines win."""
     sources = []
     for line, level in code_lines(code).items():
@@ -310,7 +340,7 @@ def session_deck(netlist, header, code=MID_CODE):
     nodesets = mux_nodesets(code, TRIM_REF)
     lines = [".nodeset " + " ".join(nodesets[start:start + 4]) for start in range(0, len(nodesets), 4)]
     circuit = CIRCUIT.replace("{code_sources}", "\n".join(sources)).replace("{mux_nodesets}", "\n".join(lines))
-    control = CONTROL.replace("{ratio_lines}", "\n".join(ratios))
+    control = CONTROL.replace("{ratio_lines}", "\n".join(ratios)).replace("{comparator_deck}", str(comparator))
     return ("* model_trim session: amplifier loop at DC and comparator trip of one seed\n"
             f"{circuit}\n"
             f'.include "{netlist}"\n.include "{header}"\n\n'
@@ -425,7 +455,11 @@ def main(argv):
     blocks = folder / "blocks.txt"
     blocks.unlink(missing_ok=True)
 
-    deck = session_deck(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
+    seed = os.environ.get("SIGNOFF_SEED")
+    comparator = folder / "comparator.cir"
+    comparator.write_text(comparator_deck(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
+                                          int(seed) if seed else None))
+    deck = session_deck(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], comparator=comparator)
     figures = block_figures(acrun.run("session", deck, folder))
     write_blocks(blocks, figures)
     for name in BLOCK_FIGURES:
