@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics logic layout regular deps test trim plots signoff clean
+.PHONY: all netlists schematics logic layout regular deps test trim plots datasheet model-psrr model-histogram signoff clean
 
 all: netlists logic
 
@@ -80,11 +80,37 @@ test: deps logic
 	$(PYTHON) -m pytest -q tests/measure
 	bash tests/logic/run.sh
 
-# load-step and start-up waves of a sign-off run
-RUN ?= build/signoff/devcoreldo
+# -----------------------------------------------------------------------------
+# Datasheet tables and plots from a whole sign-off run
+# -----------------------------------------------------------------------------
+
+RUN    ?= build/signoff/devcoreldo
+COMMIT ?= $(shell git rev-parse --short HEAD)
+NAME   ?= whole sign-off run of commit $(COMMIT)
 
 plots: deps
-	$(PYTHON) tools/plot_steps.py $(RUN) doc $(if $(NAME),--name "$(NAME)")
+	$(PYTHON) tools/plot_steps.py $(RUN) doc --name "$(NAME)"
+	$(PYTHON) tools/plot_datasheet.py $(RUN) doc --name "$(NAME)"
+
+datasheet: plots
+	$(PYTHON) tools/datasheet_table.py $(RUN) $(COMMIT) --into doc/datasheet.md
+
+# -----------------------------------------------------------------------------
+# Model sweeps, too long for CI
+# -----------------------------------------------------------------------------
+
+SWEEPS := build/model_sweeps
+
+# The sweep records a failed model_step run in doc/model_sweeps.md before make stops
+model-psrr: netlists logic layout deps
+	rm -rf $(SWEEPS)/blocks
+	signoff sim signoff/devcoreldo.toml model_step --corner tt -j 1 --out $(SWEEPS)/blocks; \
+	$(PYTHON) tools/model_sweeps.py psrr --blocks-from $(SWEEPS)/blocks --commit $(COMMIT) --status $$?
+
+model-histogram: netlists logic layout deps
+	rm -rf $(SWEEPS)/trim
+	signoff sim signoff/devcoreldo.toml model_trim --corner tt --samples 200 -j 2 --out $(SWEEPS)/trim; \
+	$(PYTHON) tools/model_sweeps.py histogram $(SWEEPS)/trim --commit $(COMMIT) --status $$?
 
 # whole sign-off, as CI runs it
 signoff: netlists logic layout

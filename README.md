@@ -45,6 +45,11 @@ A 5-bit successive-approximation search, written in SystemVerilog, trims VOUT
 once after enable against TRIM_REF with a StrongARM comparator and holds its
 code until reset. An override pin applies a tester code instead.
 
+The datasheet (doc/datasheet.md) is written for a user who integrates the
+macro. It gives the ports, the operating conditions, every row with its worst
+figure, view and bench, the trim sequence, and the plots of start-up, load
+step, supply rejection, loop gain and trim.
+
 ## 1. Block diagram
 
 ```
@@ -208,9 +213,19 @@ signoff/ldo_core.toml, checks DRC, LVS and extraction and holds the follower's
 phase margin on the core alone.
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make plots`
-then draws the load-step and start-up waves of that run (VOUT, X, Y and F at
-each corner) into doc/loadstep.png and doc/startup.png. Another run folder is
-named with `RUN=`.
+then draws the plots of that run into doc/: the load-step and start-up waves
+(VOUT, X, Y and F at each corner), the loop gain at 0.1 and 10 mA, VOUT
+against trim code, and the model's trim histogram. `make datasheet` draws the
+plots and fills the generated tables of doc/datasheet.md from the same run.
+Another run folder is named with `RUN=`, and the commit that it ran with
+`COMMIT=` (for example `make datasheet RUN=build/signoff/devcoreldo
+COMMIT=abc1234`).
+
+Two sweeps of the model are too long for CI and are make targets.
+`make model-psrr` makes block figures from a model_step run at tt and sweeps
+the model's supply rejection from 1 kHz to 10 MHz at 0.1, 1 and 10 mA.
+`make model-histogram` runs model_trim over 200 seeds at tt. Each writes its
+table, failures included, into doc/model_sweeps.md and its plot into doc/.
 
 | Folder | Contents |
 |---|---|
@@ -221,13 +236,18 @@ named with `RUN=`.
 | benches/ | ngspice benches, the small-signal runner and the measurement code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
 | tests/ | measurement tests, logic tests, test cases written here, planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 
 The generated files are cells/*.sch (tools/schgen.py, from cells/src),
 cells/src/ldo_divider.cell and ldo_tapmux.cell (tools/gen_regular.py),
 doc/loops.md (tools/loop_table.py, from the folder of a whole sign-off run),
 doc/loadstep.png and doc/startup.png (tools/plot_steps.py, from the same
-folder), and doc/core_layout.png (tools/plot_layout.py, from the drawn core).
+folder), doc/loop_gain.png, doc/trim_steps.png and doc/trim_histogram.png
+(tools/plot_datasheet.py, from the same folder), the tables between the
+markers of doc/datasheet.md (tools/datasheet_table.py, from the same folder),
+doc/model_sweeps.md, doc/model_psrr.png and doc/model_trim_histogram.png
+(tools/model_sweeps.py), and doc/core_layout.png (tools/plot_layout.py, from
+the drawn core). The prose of doc/datasheet.md is hand-written.
 Everything else is hand-written.
 
 ## 6. Open items
