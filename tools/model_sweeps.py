@@ -145,11 +145,13 @@ def psrr_figure(points, run_name):
     return figure
 
 
-def psrr_section(points, run_name, failure):
+def psrr_section(points, run_name, failure, note=""):
     lines = [f"The model's supply rejection was swept by `make model-psrr` ({run_name}). The testbench "
              f"model/tb_model_psrr.sv adds a {AMPLITUDE * 1e3:g} mV sine to VIN of {VIN} V at code 16 and reads "
              "the amplitude of VOUT at that frequency by a lock-in over whole periods, after at least 20 us and "
              "three periods of settling. The plot is doc/model_psrr.png.", ""]
+    if note:
+        lines += [note, ""]
     if failure:
         lines += [f"The sweep did not run: {failure}.", ""]
     if points:
@@ -187,11 +189,13 @@ def plot_frequency(frequency):
 # Trim histogram
 # -----------------------------------------------------------------------------
 
-def histogram_section(samples, run_name, failure):
+def histogram_section(samples, run_name, failure, note=""):
     lines = [f"The model's trim search was run over mismatch seeds at tt by `make model-histogram` ({run_name}), "
              "one seed per sample of the model_trim bench. The plot is doc/model_trim_histogram.png.", ""]
+    if note:
+        lines += [note, ""]
     if failure:
-        lines += [f"The run did not finish cleanly: {failure}.", ""]
+        lines += [f"The seeds could not be read: {failure}.", ""]
     if samples:
         trimmed = [sample["trim_error_mv"] for sample in samples.values()]
         untrimmed = [sample["untrimmed_error_mv"] for sample in samples.values()]
@@ -256,7 +260,8 @@ def main(argv):
     sheet = out / "model_sweeps.md"
     commit = given["--commit"]
     status = int(given.get("--status", 0))
-    failure = f"the signoff run exited with status {status}" if status else ""
+    note = f"The signoff run that made the inputs exited with status {status}." if status else ""
+    failure = ""
 
     if argv[0] == "psrr" and len(argv) == 1 and ("--blocks-from" in given) != ("--defaults" in given):
         points = []
@@ -267,19 +272,19 @@ def main(argv):
             try:
                 blocks = find_blocks(given["--blocks-from"])
             except SweepError as error:
-                blocks, failure = None, "; ".join(filter(None, [failure, str(error)]))
+                blocks, failure = None, str(error)
         if not failure:
             try:
                 points = psrr_sweep(blocks, WORK / "psrr")
             except SweepError as error:
                 failure = str(error)
-        write_section(sheet, "psrr", psrr_section(points, run_name, failure), commit)
+        write_section(sheet, "psrr", psrr_section(points, run_name, failure, note), commit)
         if points:
             figure = psrr_figure(points, run_name)
             figure.savefig(out / "model_psrr.png")
             plt.close(figure)
         print(f"wrote {sheet}")
-        return 1 if failure or any("failure" in point for point in points) else 0
+        return 1 if status or failure or any("failure" in point for point in points) else 0
 
     if argv[0] == "histogram" and len(argv) == 2:
         run = Path(argv[1])
@@ -288,14 +293,14 @@ def main(argv):
         try:
             samples = plot_datasheet.trim_samples(run)
         except plot_datasheet.PlotError as error:
-            failure = "; ".join(filter(None, [failure, str(error)]))
-        write_section(sheet, "histogram", histogram_section(samples, run_name, failure), commit)
+            failure = str(error)
+        write_section(sheet, "histogram", histogram_section(samples, run_name, failure, note), commit)
         if samples:
             figure = plot_datasheet.histogram_figure(run, run_name)
             figure.savefig(out / "model_trim_histogram.png")
             plt.close(figure)
         print(f"wrote {sheet}")
-        return 1 if failure else 0
+        return 1 if status or failure else 0
 
     raise SystemExit(__doc__)
 

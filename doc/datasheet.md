@@ -62,9 +62,9 @@ The macro has the following ports. Logic levels are those of VDDL.
 | TRIM_DONE     | output    | logic        | the search has finished                                          |
 | TRIM_CODE[4:0]| output    | logic        | code applied to the tap mux                                      |
 
-RST_N must be held low until VIN is up. VREF and TRIM_REF are expected from
-sources of about 10 kOhm, and CLK with edges of about 1 ns, as the testbenches
-drive them.
+RST_N must be held low until VIN is up. The testbenches drive VREF and
+TRIM_REF through 10 kOhm, VDDL through 2 Ohm and CLK through 100 Ohm with 1 ns
+edges.
 
 ## 3. Operating conditions
 
@@ -76,7 +76,7 @@ The macro is specified under the following conditions.
 | VDDL                    | 1.08 to 1.32 V           |
 | Junction temperature    | -20 to 100 C             |
 | Load current            | 0.1 to 10 mA, and zero load |
-| Load edges              | 100 ns or slower         |
+| Load step               | 0.1 to 10 mA in 100 ns   |
 | Output capacitance      | 100 pF on chip, cap_cmim |
 | VREF, TRIM_REF          | 1.1 V, 1.2 V             |
 
@@ -224,9 +224,9 @@ The logic reacts to the control pins as follows.
 | OVR falls before TRIM_DONE              | the search restarts from code 16                               |
 | CLK stopped                             | the code holds and TRIM_DONE does not rise                     |
 
-Note that the loop is still moving VOUT when the comparator decides (row
-`settle_error` in section 4), so a decision near the trip point can land one
-code off.
+Note that the settling before each decision misses its project row
+(`settle_error` in section 4), so the search can end on a code other than the
+one nearest TRIM_REF.
 
 ### 5.2 Steps and spread
 
