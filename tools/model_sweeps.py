@@ -106,7 +106,7 @@ def run_point(builds, blocks, frequency, load, work):
         return dict(point, failure=f"{error}; see {log.name}")
     if abs(figures["frequency_hz"] / frequency - 1) > 1e-4 or abs(figures["iload_a"] / load - 1) > 1e-4:
         return dict(point, failure=f"the testbench ran another point; see {log.name}")
-    return dict(point, **figures)
+    return dict(figures, **point)
 
 
 def psrr_sweep(blocks, work):
@@ -146,7 +146,7 @@ def psrr_figure(points, run_name):
 
 
 def psrr_section(points, run_name, failure, note=""):
-    lines = [f"The model's supply rejection was swept by `make model-psrr` ({run_name}). The testbench "
+    lines = [f"The model's supply rejection was swept by tools/model_sweeps.py psrr, which `make model-psrr` runs ({run_name}). The testbench "
              f"model/tb_model_psrr.sv adds a {AMPLITUDE * 1e3:g} mV sine to VIN of {VIN} V at code 16 and reads "
              "the amplitude of VOUT at that frequency by a lock-in over whole periods, after at least 20 us and "
              "three periods of settling. The plot is doc/model_psrr.png.", ""]
