@@ -221,15 +221,15 @@ def subcircuit(netlist, name):
 
 
 def capacitors(netlist, cell, ends):
-    """Parameter strings of the cap_cmim devices of cell between the two nets of ends, either way."""
+    """Parameter strings of the cap_cmim devices of cell (or of the whole text, cell None) between the two nets of ends."""
     wanted = {net.lower() for net in ends}
     found = []
-    for line in subcircuit(netlist, cell):
+    for line in (subcircuit(netlist, cell) if cell else netlist.splitlines()):
         match = CAP_LINE.match(line)
         if match and {match[2].lower(), match[3].lower()} == wanted:
             found.append(match[4])
     if not found:
-        raise measure.MeasureError(f"no cap_cmim between {ends[0]} and {ends[1]} in {cell}")
+        raise measure.MeasureError(f"no cap_cmim between {ends[0]} and {ends[1]} in {cell or 'the deck'}")
     return found
 
 
@@ -304,6 +304,47 @@ def pass_vsg(figures, current):
     raise measure.MeasureError(f"{current:g} A lies outside the pass table")
 
 
+def model_loop(figures, load, vout=1.2):
+    """(crossover in Hz, phase margin in degrees) of the model's small-signal loop at a load.
+
+    The loop is broken at the sense node: gm (beta Gm1 H_fb H_mirror / (s C_C)
+    + k C_T H_det / C_C + C_follow / (C_Y + C_follow)) / (gds + 1/R_div + s C_L),
+    with the model's own figures, its fast path taken at the light-load values.
+    """
+    vsg = pass_vsg(figures, load + vout / figures["r_divider_ohm"])
+    table = sorted((figures[f"pass_vsg_{n:02d}"], figures[f"pass_i_{n:02d}"])
+                   for n in range(64) if f"pass_vsg_{n:02d}" in figures)
+    upper = next(n for n, (v, _) in enumerate(table) if v >= vsg)
+    (v1, i1), (v2, i2) = table[max(upper, 1) - 1], table[max(upper, 1)]
+    slope = (math.log(i2) - math.log(i1)) / (v2 - v1)
+    current = load + vout / figures["r_divider_ohm"]
+    gm = current * slope
+    thermal = BOLTZMANN_Q * (figures["temp_c"] + 273.15)
+    knee = 4 * thermal
+    lam, vsd = figures["pass_lambda"], figures["pass_vsd_v"]
+    shape = (1 + lam * vsd) * math.tanh(vsd / knee)
+    gds = current * (lam * math.tanh(vsd / knee) + (1 + lam * vsd) / math.cosh(vsd / knee) ** 2 / knee) / shape
+
+    gm1 = (figures["tail_fixed_a"] + figures["tail_per_load"] * current) / (2 * figures["n_pair"] * thermal)
+    beta = figures["ratio_16"]
+
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        slow = beta * gm1 / (1 + s / (2 * math.pi * figures["f_feedback_hz"])) \
+            / (1 + s / (2 * math.pi * figures["f_mirror_hz"]))
+        fast = s * figures["k_ct_f"] / (1 + s / (2 * math.pi * figures["f_detector_hz"]))
+        follow = figures["c_follow_f"] / (figures["c_y_f"] + figures["c_follow_f"])
+        drive = (slow + fast) / (s * figures["c_c_f"]) + follow
+        return gm * drive / (gds + 1 / figures["r_divider_ohm"] + s * figures["c_out_f"])
+
+    frequencies = [10 ** (3 + k / 100) for k in range(601)]
+    for f1, f2 in zip(frequencies, frequencies[1:]):
+        if abs(gain(f1)) >= 1 > abs(gain(f2)):
+            crossover = f1 * (f2 / f1) ** (math.log(abs(gain(f1))) / math.log(abs(gain(f1)) / abs(gain(f2))))
+            return crossover, 180 + math.degrees(math.atan2(gain(crossover).imag, gain(crossover).real))
+    raise measure.MeasureError(f"the model's loop has no crossover between 1 kHz and 1 GHz at {load:g} A")
+
+
 # -----------------------------------------------------------------------------
 # Slow and fast paths from the poles deck
 # -----------------------------------------------------------------------------
@@ -373,8 +414,10 @@ def main():
     # capacitors of the gate drive, from the netlist
     netlist = netlist_path.read_text()
     groups = {"cc": capacitors(netlist, "ldo_core", ("F", "XO")),
-              "cfollow": capacitors(netlist, "ldo_droop", ("VS", "Y"))}
+              "cfollow": capacitors(netlist, "ldo_droop", ("VS", "Y")),
+              "rail": capacitors((ROOT / "benches/model_step.sp").read_text(), None, ("vout", "0"))}
     log = ngspice("capacitors", capacitor_deck(groups).replace("\n", f"\n{header}", 1), folder)
+    log_rail = log
     figures["c_c_f"] = figure(log, "capacitance_cc")
     figures["c_follow_f"] = figure(log, "capacitance_cfollow")
 
@@ -396,9 +439,13 @@ def main():
         print(f"beta_gm1_{name}_s = {beta_gm:.6g}")
         print(f"k_ct_{name}_f = {k_ct:.6g}")
         print(f"f_det_{name}_hz = {f_det:.6g}")
+        suffix = "" if name == "light" else "_heavy"
+        figures[f"k_ct{suffix}_f"] = k_ct
+        figures[f"f_detector{suffix}_hz"] = f_det
+        figures[f"load_{name}_a"] = current
         if name == "light":
-            figures["k_ct_f"] = k_ct
-            figures["f_detector_hz"] = f_det
+            figures["f_mirror_hz"] = figure(out, "f_mirror_hz")
+            figures["f_feedback_hz"] = figure(out, "f_fb_hz")
             vout = figure(out, "vout_dc_v")
             supply = figure(out, "vin_current_a")
             figures["iq_a"] = supply - current - vout / figures["r_divider_ohm"]
@@ -411,6 +458,12 @@ def main():
     _, out = small_signal(folder, "psrr_heavy", "benches/psrr.sp", ["--gain-at", "100k"], LOADS["heavy"])
     figures["ff_gain"] = figure(out, "vy_vin_open_100k")
     figures["temp_c"] = temp
+
+    figures["c_out_f"] = figure(log_rail, "capacitance_rail")
+    for name, current in LOADS.items():
+        crossover, margin = model_loop(figures, current)
+        print(f"model_crossover_{name}_hz = {crossover:.6g}")
+        print(f"model_phase_margin_{name}_deg = {margin:.4g}")
 
     blocks = folder / "blocks.txt"
     blocks.write_text("".join(f"{name} {value:.9g}\n" for name, value in figures.items()))

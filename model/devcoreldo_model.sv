@@ -60,6 +60,12 @@ module devcoreldo_model #(
 
   real k_ct            = 1e-12;
   real f_detector      = 3e6;
+  real k_ct_heavy      = 1e-12;
+  real f_detector_heavy = 3e6;
+  real load_light      = 0.1e-3;
+  real load_heavy      = 10e-3;
+  real f_mirror        = 1e9;
+  real f_feedback      = 1e9;
 
   real droop_v  [DROOP_POINTS];
   real pull_i   [DROOP_POINTS];
@@ -158,6 +164,12 @@ module devcoreldo_model #(
     else if (name == "ff_gain"        ) ff_gain = value;
     else if (name == "k_ct_f"       ) k_ct = value;
     else if (name == "f_detector_hz") f_detector = value;
+    else if (name == "k_ct_heavy_f" ) k_ct_heavy = value;
+    else if (name == "f_detector_heavy_hz") f_detector_heavy = value;
+    else if (name == "load_light_a" ) load_light = value;
+    else if (name == "load_heavy_a" ) load_heavy = value;
+    else if (name == "f_mirror_hz"  ) f_mirror = value;
+    else if (name == "f_feedback_hz") f_feedback = value;
     else if (name == "tau_pull_s"     ) tau_pull = value;
     else if (name == "tau_average_s") tau_average = value;
     else set_figure = 0;
@@ -176,15 +188,16 @@ module devcoreldo_model #(
   endfunction
 
   // Pass current against VSG and VSD. The table holds the current at the VSD
-  // of its sweep, log-linear between its points. Away from that VSD the current
-  // scales with (1 + lambda VSD) tanh(VSD / VDSAT), VDSAT = 2 I / gm from the
-  // table's own slope, so it falls in triode and reverses when VOUT is above VIN.
+  // of its sweep, log-linear between its points, and lambda is the slope that
+  // a second sweep measured there. Away from that VSD the current scales with
+  // (1 + lambda VSD) tanh(VSD / 4 UT), so it collapses below a few UT and
+  // reverses when VOUT is above VIN.
   function automatic real pass_current(real vsg, real vsd);
     int n;
     real share;
     real slope;
     real swept;
-    real vdsat;
+    real knee;
     if (vsg <= pass_vsg[0]) begin
       slope     = 1.0 / (n_pair * thermal_voltage());
       swept     = pass_i[0] * $exp((vsg - pass_vsg[0]) * slope);
@@ -194,12 +207,12 @@ module devcoreldo_model #(
       share     = (vsg - pass_vsg[n - 1]) / (pass_vsg[n] - pass_vsg[n - 1]);
       swept     = $exp($ln(pass_i[n - 1]) + share * ($ln(pass_i[n]) - $ln(pass_i[n - 1])));
     end
-    vdsat = 2.0 / slope;
-    return swept * drain_factor(vsd, vdsat) / drain_factor(pass_vsd, vdsat);
+    knee = 4.0 * thermal_voltage();
+    return swept * drain_factor(vsd, knee) / drain_factor(pass_vsd, knee);
   endfunction
 
-  function automatic real drain_factor(real vsd, real vdsat);
-    drain_factor = (1.0 + pass_lambda * max0(vsd)) * $tanh(vsd / vdsat);
+  function automatic real drain_factor(real vsd, real knee);
+    drain_factor = (1.0 + pass_lambda * max0(vsd)) * $tanh(vsd / knee);
   endfunction
 
   // droop path currents against droop, linear between the table's points
@@ -216,6 +229,17 @@ module devcoreldo_model #(
     return low + share * (high - low);
   endfunction
 
+  // a figure between its light-load and heavy-load values, linear in log(load)
+  function automatic real by_load(real light, real heavy, real load);
+    by_load = light + (heavy - light)
+            * clip(($ln(max0(load) + 1e-12) - $ln(load_light)) / ($ln(load_heavy) - $ln(load_light)), 0.0, 1.0);
+  endfunction
+
+  // share of the way that a first-order lag at this pole moves in one step
+  function automatic real lag(real pole, real step);
+    lag = clip(2.0 * 3.14159265 * pole * step, 0.0, 1.0);
+  endfunction
+
   function automatic real thermal_voltage();
     thermal_voltage = BOLTZMANN_Q * (temp_c + 273.15);
   endfunction
@@ -227,6 +251,7 @@ module devcoreldo_model #(
   real dt;
   real i_pass;
   real i_tail;
+  real feedback;
   real error;
   real i_slow;
   real i_fast;
@@ -244,6 +269,8 @@ module devcoreldo_model #(
     vout         = 0.0;
     y            = 0.0;
     i_fast       = 0.0;
+    i_slow       = 0.0;
+    feedback     = 0.0;
     i_pull       = 0.0;
     i_push       = 0.0;
     vout_average = 0.0;
@@ -261,13 +288,14 @@ module devcoreldo_model #(
     dvout  = (i_pass - iload * vout / (vout + 0.05) - vout / r_divider) * dt / c_out;
 
     // stage 1, tail proportional to the load and growing with the error
-    error  = ratio[code] * vout - (vr + amp_offset);
+    feedback = feedback + (ratio[code] * vout - feedback) * lag(f_feedback, dt);
+    error    = feedback - (vr + amp_offset);
     i_tail = tail_fixed + tail_per_load * i_pass + tail_boost * (1.0 - 1.0 / $cosh(error / 0.1));
-    i_slow = i_tail * $tanh(error / (2.0 * n_pair * thermal_voltage()));
+    i_slow = i_slow + (i_tail * $tanh(error / (2.0 * n_pair * thermal_voltage())) - i_slow) * lag(f_mirror, dt);
 
-    // fast path through C_T and the detector's pole
-    i_fast_target = k_ct * (vout - vout_last) / dt;
-    i_fast        = i_fast + (i_fast_target - i_fast) * clip(2.0 * 3.14159265 * f_detector * dt, 0.0, 1.0);
+    // fast path through C_T and the detector's pole, both tracking the load
+    i_fast_target = by_load(k_ct, k_ct_heavy, i_pass) * (vout - vout_last) / dt;
+    i_fast        = i_fast + (i_fast_target - i_fast) * lag(by_load(f_detector, f_detector_heavy, i_pass), dt);
 
     // droop path against the average of VS
     vout_average = vout_average + (vout - vout_average) * clip(dt / tau_average, 0.0, 1.0);

@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # test_model_step.py  known answers for the model_step bench's reductions
 # -----------------------------------------------------------------------------
+import math
 import sys
 from pathlib import Path
 
@@ -105,3 +106,36 @@ def test_capacitors_either_way():
     assert model_step.capacitors(netlist, "ldo_core", ("F", "XO")) == ["l=57.5u w=57.5u", "l=5u w=5u"]
     with pytest.raises(measure.MeasureError):
         model_step.capacitors(netlist, "ldo_core", ("F", "Y"))
+
+
+# -----------------------------------------------------------------------------
+# Small-signal loop of the model
+# -----------------------------------------------------------------------------
+
+def fast_path_only(k_ct=1e-12):
+    """Figures whose loop is gm k C_T / (s C_C s C_L): crossover gm k C_T / (2 pi C_C C_L), 90 deg.
+
+    The pass device sits far into saturation (VSD of 3 V), so that its gds is nil.
+    """
+    figures = {"r_divider_ohm": 1e15, "pass_lambda": 0.0, "pass_vsd_v": 3.0, "temp_c": 27.0,
+               "tail_fixed_a": 0.0, "tail_per_load": 0.0, "n_pair": 1.3, "ratio_16": 0.9,
+               "f_feedback_hz": 1e15, "f_mirror_hz": 1e15, "f_detector_hz": 1e15, "k_ct_f": k_ct,
+               "c_follow_f": 1e-30, "c_y_f": 5e-12, "c_c_f": 20e-12, "c_out_f": 100e-12}
+    for n in range(41):
+        figures[f"pass_vsg_{n:02d}"] = 0.2 + 0.025 * n
+        figures[f"pass_i_{n:02d}"] = 1e-9 * math.exp(20 * (0.2 + 0.025 * n))
+    return figures
+
+
+@pytest.mark.parametrize("load", [1e-4, 1e-2])
+def test_model_loop_known(load):
+    crossover, margin = model_step.model_loop(fast_path_only(), load)
+    gm = 20 * (load + 1.2 / 1e15)
+    assert crossover == pytest.approx(gm * 1e-12 / (2 * math.pi * 20e-12 * 100e-12), rel=0.01)
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_model_loop_scales_with_the_fast_path():
+    low = model_step.model_loop(fast_path_only(0.5e-12), 1e-3)[0]
+    high = model_step.model_loop(fast_path_only(2e-12), 1e-3)[0]
+    assert high / low == pytest.approx(4, rel=0.01)

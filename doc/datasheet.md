@@ -346,3 +346,38 @@ is given.
 <!-- core: end -->
 
 ![Drawn core](core_layout.png)
+
+## 12. Model
+
+model/devcoreldo_model.sv is a real-number SystemVerilog model of the
+regulator at a fixed time step. It runs in Icarus and holds one state for
+each of VOUT, the gate drive Y, the sensed feedback, stage 1's and the
+detector's currents, the droop path's average of VOUT and its pull. Its
+figures are loaded from a file of block figures, and they come from block
+runs made in the same bench run and at the same corner.
+
+The table below lists what the model carries and the block run that gives it
+in the model_step bench. The model_trim bench gives the static figures of
+each mismatch seed instead (amplifier offset, the 32 divider ratios and the
+comparator offset) and leaves the dynamic ones at the plan's estimates, since
+only the search's end point is judged there.
+
+| Figure | Block run in model_step |
+|---|---|
+| Pass current against VSG, and its slope against VSD | DC sweeps of ldo_pass at VOUT of 1.2 and 1.1 V |
+| Capacitance of Y, C_C, C_follow, rail capacitance | AC of every block on Y; the cap_cmim devices named in the netlist and the bench |
+| Stage 2's slew limits in both directions | ldo_core with its gate driven to either rail and Y held |
+| Droop path's pull on Y and push into X, their response time, its average | steps of VS into ldo_droop with Y and X held |
+| Stage 1's transconductance at 0.1 and 10 mA, the fast path's k C_T and detector pole at both loads, mirror and FB-line poles | the poles deck at 0.1 and 10 mA |
+| Divider ratios and resistance | DC of ldo_divider |
+| Quiescent current | VIN current at the operating point of the poles deck at 0.1 mA |
+| Gain from VIN to Y with FB held | the PSRR deck at 10 mA |
+| Comparator and amplifier offsets (model_trim) | one ngspice session per seed: the amplifier loop at DC and a bisection of the comparator's trip |
+
+The model's undershoot on the 0.1 to 10 mA step is held against the
+transistor load step of the same run by the row `model_undershoot_agreement`
+of section 4, and model_step prints the model's crossover and phase margin at
+0.1 and 10 mA from its own figures beside that. The model has no state for
+the ring after a step, the shelf below the final level, or the slow return
+after a release, which the transistors show. Its recovery after either edge
+is therefore well under the transistors' and is printed only for comparison.

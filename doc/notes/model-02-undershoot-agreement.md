@@ -18,8 +18,12 @@ Result: 95.9 mV, 16.8% apart. The overshoot was 292 mV against 311 mV. Y still f
 
 A 100 mV step of VS shows that the pull current reaches 63% of its settled value about 3 ns after the edge. The model had applied the settled value at once. The pull now follows its table through a first-order lag with that time, measured from the same block run. A first measurement of the time read C_follow's displacement current during the edge, which flows through the same bench source, and gave a negative time; the crossing is now searched after the edge.
 
-Result: 117.7 mV against 115.3 mV at tt (2.1% apart) and 135.9 mV against 129.1 mV at ff_hot (5.2%), both with the pull's time measured at 3.3 ns at tt. The row is met at those corners in these development runs; the whole sign-off run gives the figure of every corner.
+Result: 117.7 mV against 115.3 mV at tt (2.1% apart) and 135.9 mV against 129.1 mV at ff_hot (5.2%), with the pull's time measured at 3.3 ns at tt.
+
+## After the attempts: drain conductance of the pass device
+
+The model's pass current then took its slope against VSD from tanh(VSD / VDSAT) with VDSAT = 2 I / gm, on top of the slope that the second DC sweep measures. At 10 mA that counted the drain conductance twice, and the model's own loop crossed at 0.8 MHz against the transistors' 41 MHz. With the knee of the tanh at 4 UT, the measured slope alone sets gds at the sweep's VSD. The rows after this change, from model_step runs of all three corners: 3.4% at tt (119.1 against 115.3 mV), 2.8% at ss_cold (111.7 against 114.9 mV) and 7.9% at ff_hot (139.3 against 129.1 mV). The model's loop crosses at 1.6 to 2.0 MHz at 0.1 mA and 35 to 39 MHz at 10 mA, against 1.9 to 3.3 MHz and 38 to 41 MHz in the transistor loop tables of the run of commit 2adf145.
 
 ## What the model still leaves out
 
-The model returns to 2% within 0.1 to 0.8 us after either edge, while the transistors take 5.4 to 7.5 us in the same runs (tt and ff_hot). The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
+The model returns to 2% within 0.1 to 1.2 us after either edge, while the transistors take 5.4 to 12 us in the same runs. The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
