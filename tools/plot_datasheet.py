@@ -23,7 +23,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "tools"))
+import measure     # noqa: E402
+import plot_steps  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -227,28 +229,7 @@ PLOTS = {"loop": ("loop_gain", loop_figure), "steps": ("trim_steps", steps_figur
 # -----------------------------------------------------------------------------
 
 def main(argv):
-    argv, name = list(argv), None
-    if "--name" in argv:
-        index = argv.index("--name")
-        if index + 1 >= len(argv):
-            raise SystemExit(__doc__)
-        name = argv[index + 1]
-        del argv[index:index + 2]
-    if len(argv) < 2 or any(plot not in PLOTS for plot in argv[2:]):
-        raise SystemExit(__doc__)
-    run, out = Path(argv[0]), Path(argv[1])
-    if not run.is_dir():
-        raise SystemExit(f"plot_datasheet.py: {run} is not a folder")
-    out.mkdir(parents=True, exist_ok=True)
-    for plot in argv[2:] or list(PLOTS):
-        file_name, make = PLOTS[plot]
-        try:
-            figure = make(run, name)
-        except PlotError as error:
-            raise SystemExit(f"plot_datasheet.py: {error}") from None
-        figure.savefig(out / f"{file_name}.png")
-        plt.close(figure)
-        print(f"wrote {out / file_name}.png")
+    plot_steps.draw(argv, PLOTS, PlotError, "plot_datasheet.py", __doc__)
 
 
 if __name__ == "__main__":

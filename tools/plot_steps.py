@@ -222,28 +222,38 @@ PLOTS = {"loadstep": loadstep_figure, "startup": startup_figure}
 # Command line
 # -----------------------------------------------------------------------------
 
-def main(argv):
+def draw(argv, plots, failure, program, usage):
+    """Save each plot of RUN OUT [PLOT ...] [--name NAME] as OUT/FILE.png.
+
+    plots maps a plot's name to (file name, maker), and maker(run, name) gives
+    its figure or raises failure.
+    """
     argv, name = list(argv), None
     if "--name" in argv:
         index = argv.index("--name")
         if index + 1 >= len(argv):
-            raise SystemExit(__doc__)
+            raise SystemExit(usage)
         name = argv[index + 1]
         del argv[index:index + 2]
-    if len(argv) < 2 or any(plot not in PLOTS for plot in argv[2:]):
-        raise SystemExit(__doc__)
+    if len(argv) < 2 or any(plot not in plots for plot in argv[2:]):
+        raise SystemExit(usage)
     run, out = Path(argv[0]), Path(argv[1])
     if not run.is_dir():
-        raise SystemExit(f"plot_steps.py: {run} is not a folder")
+        raise SystemExit(f"{program}: {run} is not a folder")
     out.mkdir(parents=True, exist_ok=True)
-    for plot in argv[2:] or list(PLOTS):
+    for plot in argv[2:] or list(plots):
+        file_name, make = plots[plot]
         try:
-            figure = PLOTS[plot](run, name)
-        except WavesError as error:
-            raise SystemExit(f"plot_steps.py: {error}") from None
-        figure.savefig(out / f"{plot}.png")
+            figure = make(run, name)
+        except failure as error:
+            raise SystemExit(f"{program}: {error}") from None
+        figure.savefig(out / f"{file_name}.png")
         plt.close(figure)
-        print(f"wrote {out / plot}.png")
+        print(f"wrote {out / file_name}.png")
+
+
+def main(argv):
+    draw(argv, {plot: (plot, make) for plot, make in PLOTS.items()}, WavesError, "plot_steps.py", __doc__)
 
 
 if __name__ == "__main__":

@@ -212,6 +212,13 @@ PCells, from layout/ldo_core.py; the sign-off needs it. Its own configuration,
 signoff/ldo_core.toml, checks DRC, LVS and extraction and holds the follower's
 phase margin on the core alone.
 
+The sign-off also runs the real-number model of the regulator
+(model/devcoreldo_model.sv) in Icarus on block figures that its benches
+simulate at each corner (model_step) and at each of 200 mismatch seeds
+(model_trim), the logic bench of the trim search around that model
+(tests/logic/bench.sh), and the trim logic through the PDK's stock OpenROAD
+flow (flow/run.sh, which needs openroad, yosys and FLOW_HOME).
+
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make plots`
 then draws the plots of that run into doc/: the load-step and start-up waves
 (VOUT, X, Y and F at each corner), the loop gain at 0.1 and 10 mA, VOUT
@@ -233,6 +240,8 @@ table, failures included, into doc/model_sweeps.md and its plot into doc/.
 | spice/ | hand-written SPICE tops (ldo_analog, devcoreldo) and the logic's co-simulation wrapper |
 | layout/ | the KLayout script of the drawn core |
 | rtl/ | the trim logic |
+| model/ | the real-number model of the regulator and its testbenches |
+| flow/ | the OpenROAD flow script of the trim logic, its SDC and configuration |
 | benches/ | ngspice benches, the small-signal runner and the measurement code |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
 | tests/ | measurement tests, logic tests, test cases written here, planted faults |
@@ -278,11 +287,11 @@ each hold, the step 15 us after enable, the settling before each trim
 decision, and the start-up at zero load. PSRR at 100 kHz and the start-up
 time and peak at 12 kOhm are missed as well.
 
-Not built yet: the revised loop and its start-up current, the real-number
-model and its rows, the logic bench around the model, the OpenROAD flow and
-its slack rows, and two of the four planted faults (the circuit fault that
-must move a figure of the model, and the logic fault). The loop run with
+Not built: the revised loop and its start-up current. The loop run with
 forced biases covers the present circuit's sense line, detector and tail
-boosts, not its droop path or the slewing current of stage 2. The core is
-drawn as a first cut in one device row; ldo_fast, ldo_assist and the other
-leaves stay schematic.
+boosts, not its droop path or the slewing current of stage 2. The model has
+no state for the ring after a step, the shelf below the final level or the
+slow return after a release, so its recovery is printed beside the
+transistors' for comparison only (design note on the model's undershoot
+agreement). The core is drawn as a first cut in one device row; ldo_fast,
+ldo_assist and the other leaves stay schematic.
