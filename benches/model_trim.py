@@ -33,9 +33,11 @@ VREF       = 1.1
 TRIM_REF   = 1.2
 VOUT_RANGE = (1.1, 1.3)
 
-# Agreement of figures that the session measures twice: 20 uV for the loop,
-# 50 uV for the drop of INM's 10 kOhm feed under the input filter's leakage
-LOOP_TOLERANCE  = 20e-6
+# Agreement of figures that the session measures twice: 100 uV for the loop,
+# where the tap mux's leakage puts FB up to about 45 uV off its tap (4 of 200
+# seeds at tt broke an earlier 20 uV), and 50 uV for the drop of INM's
+# 10 kOhm feed under the input filter's leakage
+LOOP_TOLERANCE  = 100e-6
 INPUT_TOLERANCE = 50e-6
 
 # Comparator search: 20.48 mV halved 9 times is 40 uV, a twentieth of the
