@@ -11,3 +11,7 @@ The search needs a guess for the nodes inside the tap mux (L0_0 to L3_1). Each o
 ## Fix
 
 The session sets a nodeset on every inner node of the tap mux at the voltage of the tap that the code joins it to, estimated from the drawn lengths of the divider's resistors. The bench load fades out as VOUT approaches 0 V, as in the other benches. The session fails when a log shows a failed or transient operating point, and when VOUT lies outside 1.1 to 1.3 V.
+
+## Later failure: FB off its tap
+
+The first 200-seed run of the model_trim bench (commit 5f2d8ff, `make model-histogram`) lost 4 seeds to the session's own check that VOUT times the ratio of code 16 equals VR plus the amplifier offset within 20 uV. In those seeds FB sat 30 to 43 uV off the tap that the code selects, which the leakage of the tap mux's switches explains; the amplifier offset is read at FB. The check now allows 100 uV. A swapped sign of a typical offset (0.3 mV or more) still breaks it.
