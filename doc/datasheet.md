@@ -286,6 +286,14 @@ failed point are in the generated page of model sweeps (doc/model_sweeps.md).
 
 ![Model PSRR against frequency](model_psrr.png)
 
+The model's sweep is not a prediction of the circuit's rejection. At 100 kHz
+and 10 mA the model gives 46.8 dB (sweep of commit 5f2d8ff), while the
+transistors give the figure of row `psrr_100k` in section 4, some 30 dB less.
+The model carries the supply feed-forward as a real gain from VIN to Y, the
+magnitude that the PSRR deck reads with FB held, and leaves out its phase,
+which that deck reads at 5 to 10 deg. The difference has not been traced
+further, and only the transistor row is a figure of the macro.
+
 ## 9. Loop gain
 
 The regulator loop is broken at the output sense node with Tian's probe. The
