@@ -51,3 +51,14 @@ The table below summarises VOUT minus 1.2 V over the seeds.
 | Seeds ending on code 0 or 31 | 0 | |
 <!-- histogram: end -->
 
+
+## 3. Earlier runs
+
+The first 200-seed run of `make model-histogram`, at commit 5f2d8ff, exited
+with status 1: 4 seeds (62, 104, 133 and 146) failed the session's check that
+VOUT times the ratio of code 16 equals VR plus the amplifier offset within
+20 uV, and no table was made. Its record is in the history of this page at
+commit 3fcb1dc, and the design note on the model_trim session's operating
+point gives the cause. The first supply-rejection sweep, at commit 2078b4d,
+ran on a model without the supply feed-forward; its table is replaced by the
+one above.
