@@ -69,16 +69,23 @@ step, supply rejection, loop gain and trim.
 
 ## 2. Results
 
-The table below gives, for every row that has a bench, the worst figure over
-the corners and loads at which the row is held. Every figure comes from the
-whole sign-off run of CI on 2026-12-26 (`.ci/run` on a clean clone of commit
-60e9654 with an empty HOME, which ran `signoff run signoff/devcoreldo.toml` in
-1590 s on 8 cores). In that run every bench simulated the drawn core ldo_core
-from its extraction and every other block from its schematic; signoff's own
-tables label such a run "schematic", since not every block is drawn. The
-corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN 1.5 V, -20 C) and ff_hot
-(VIN 1.8 V, 100 C), each with the VIN that the row names. The verdict of that
-run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+The table below gives, for every row, the worst figure over the corners and
+loads at which the row is held. Every figure comes from the whole sign-off run
+of CI on 2026-12-26 (`.ci/run` on a clean clone of commit d6a1774 with an
+empty HOME, which ran `signoff run signoff/devcoreldo.toml` in 2852 s on 8
+cores, 1845 s of rows and 1007 s of planted faults; the whole of `.ci/run` took
+49 min). That is well over the 30 minutes that CI aims at: the 200 seeds of
+model_trim and the planted divider fault, which reruns those 200 seeds at a
+lower parallelism, add about 20 minutes. In that run every bench simulated
+the drawn core ldo_core from its extraction and every other block from its
+schematic; signoff's own tables label such a run "schematic", since not every
+block is drawn. Rows marked model come from the real-number model on block
+figures of the same run. The corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN
+1.5 V, -20 C) and ff_hot (VIN 1.8 V, 100 C), each with the VIN that the row
+names. The verdict of that run was SIGNOFF OPEN: everything that failed
+stands in `signoff/pending`. Every transistor figure equals that of the
+earlier runs of commits 60e9654 and 2adf145. The datasheet (doc/datasheet.md)
+gives the same rows with their views and benches.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -96,6 +103,13 @@ run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 | Bias start-up | at most 5 us | 1.21 us | ss_cold, 0.1 us ramp | met |
 | Comparator offset sigma, 30 seeds | at most 2.5 mV | 1.11 mV | tt | met |
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
+| Model: VOUT after trim, mean and 3 sigma of 200 seeds | -18 to 18 mV | -9.26 to 3.25 mV | tt, 1 mA, VIN 1.5 V | met |
+| Model: VOUT at code 16, mean and 3 sigma of 200 seeds (stretch) | reported | -5.50 to 5.32 mV | tt, 1 mA, VIN 1.5 V | reported |
+| Model undershoot against the transistors | at most 15% | 7.9% | ff_hot, VIN 1.5 V | met |
+| Failed checks of the logic bench around the model | 0 | 0 | Icarus | met |
+| Route violations of the trim logic | 0 | 0 | OpenROAD flow | met |
+| Setup and hold slack, slow corner, 5% derate | at least 0 ns | 598.43 and 0.305 ns | slow Liberty | met |
+| Setup and hold slack, fast corner, 5% derate | at least 0 ns | 599.22 and 0.097 ns | fast Liberty | met |
 | LU.b distance to a substrate tie | at most 20 um | 11.34 um | drawn core | met |
 | Spacings beside wide metal under the rule | 0 | 0 | drawn core | met |
 | Phase margin at zero load (project) | at least 45 deg | 63.1 deg | ss_cold | met |
@@ -114,17 +128,20 @@ run was SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
 | Step 15 us after enable (project) | at most 150 mV | 1154.8 mV | tt, VIN 1.5 V; not in regulation at ff_hot, VIN 1.5 V | missed |
 | Ripple in the last 5 us of each hold (project) | at most 5 mV | 244.3 mV | tt, VIN 1.8 V | missed |
 | Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | every corner | met |
-| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1918 to 1.2022 V | tt, 10 mA | met |
+| Model: seeds whose search ends at code 0 or 31 (project) | 0 | 0 of 200 | tt, 1 mA, VIN 1.5 V | met |
 
 The drawn core passes its own configuration, `signoff/ldo_core.toml`, with
 SIGNOFF PASS in the same CI run: zero DRC errors, an LVS match, 520 fF of
 extracted wiring on 29338 um2 (184.2 by 159.3 um), and a follower phase margin
 on the core alone of 65.8 deg at worst (tt, 0.1 mA, extracted). Its picture is
-doc/core_layout.png. Both planted faults (the bias's arm capacitor left out,
-and the tie strips of the core's NMOS group left out) were caught.
+doc/core_layout.png. All four planted faults were caught: the bias's arm
+capacitor left out (by bias_startup), the tie strips of the core's NMOS group
+left out (by rule_lu_b), the settle count of the trim search one short (by
+logic_bench, 434 failures), and one resistor of the divider's tap string drawn
+ten times too long (by the model's trim row, -29.9 to -19.3 mV over 200
+seeds).
 
-The rows of the model, the logic bench and the flow have no bench yet and
-stand in the pending list. The stretch rows are reported and not bound:
+The stretch rows are reported and not bound:
 undershoot 129.1 mV against 80 mV, PSRR 15.9 dB at tt against 30 dB. Beside
 the PSRR row the bench prints the loop gain at 100 kHz and Y/VIN with FB held
 at AC ground. The table of loop crossovers (doc/loops.md) gives the crossover
