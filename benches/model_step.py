@@ -37,7 +37,7 @@ BOLTZMANN_Q = 8.617333e-5
 
 BLOCKS = """\
 * model_step blocks: pass device, droop path, stage 2
-.param droop=0 y_pass=0.9 xg_drive=0.8 i_sense=0.2u y_ac=0
+.param droop=0 y_pass=0.9 xg_drive=0.8 i_sense=0.2u y_ac=0 fb_assist=1.1
 
 Vvin     vin 0 {vdd}
 Venh     enh 0 {vdd}
@@ -64,6 +64,17 @@ Vxoc     xo_c 0 0.8
 Vxgc     xg_c 0 {xg_drive}
 Vyc      y_c 0 dc 0.9 ac {y_ac}
 Isense   0 sense_c {i_sense}
+
+* assist of stage 1's tail, FB driven and every other joint held
+xbias_a  vin 0 enh enhb nb_a pb_a ldo_bias
+xassist  vin 0 vref_a vr_a fb_a vs_a xo_a d_a t_a y_a nb_a pb_a enhb dly_a ldo_assist
+Vvrefa   vref_a 0 1.1
+Vfba     fb_a 0 {fb_assist}
+Vvsa     vs_a 0 1.2
+Vxoa     xo_a 0 0.8
+Vda      d_a 0 {vdd - 0.78}
+Vta      t_a 0 0.44
+Vya      y_a 0 0.9
 
 * divider, tap lines open
 xdivider vs_div 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
@@ -148,6 +159,16 @@ while code < 32
   echo "divider_ratio $&code $&ratio"
   let code = code + 1
 end
+
+* boost of stage 1's tail: current drawn from T with FB 0.3 V low, above its draw at balance
+let tail_rest = i(vta)
+set tail_rest = $&tail_rest
+alterparam fb_assist=0.8
+reset
+op
+let tail_boost = $tail_rest - i(vta)
+echo "tail_boost_a = $&tail_boost"
+alterparam fb_assist=1.1
 
 * stage 2 at its limits
 alterparam xg_drive={vdd}
@@ -260,7 +281,7 @@ def block_figures(log, sweep, sweep_low, vin):
             droop.append((float(words[1]), float(words[2]), float(words[3])))
         elif words[:1] == ["divider_ratio"] and len(words) == 3:
             figures[f"ratio_{int(float(words[1])):02d}"] = float(words[2])
-    for name in ("tau_average_s", "tau_pull_s", "stage2_sink_a", "stage2_source_a", "r_divider_ohm",
+    for name in ("tau_average_s", "tau_pull_s", "tail_boost_a", "stage2_sink_a", "stage2_source_a", "r_divider_ohm",
                  "y_capacitance_core_f", "y_capacitance_droop_f"):
         figures[name] = figure(log, name)
     if len(droop) != len(DROOPS) or not gate or any(f"ratio_{code:02d}" not in figures for code in range(32)):

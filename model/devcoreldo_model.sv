@@ -19,8 +19,8 @@ module devcoreldo_model #(
   output logic       cmp
 );
 
-  localparam real BOLTZMANN_Q = 8.617333e-5;
-  localparam int  PASS_POINTS = 64;
+  localparam real BOLTZMANN_Q  = 8.617333e-5;
+  localparam int  PASS_POINTS  = 64;
   localparam int  DROOP_POINTS = 32;
 
   // ---------------------------------------------------------------------------
@@ -29,50 +29,50 @@ module devcoreldo_model #(
 
   // The defaults are the plan's estimates. A bench replaces them with block
   // runs through load_blocks before time 0.
-  real temp_c          = 27.0;
-  real vr              = 1.1;
-  real amp_offset      = 0.0;
-  real cmp_offset      = 0.0;
+  real temp_c                  = 27.0;
+  real vr                      = 1.1;
+  real amp_offset              = 0.0;
+  real cmp_offset              = 0.0;
   real ratio [32];
 
-  real c_out           = 100e-12;
-  real r_divider       = 240e3;
-  real iq              = 60e-6;
+  real c_out                   = 100e-12;
+  real r_divider               = 240e3;
+  real iq                      = 60e-6;
 
   real pass_vsg [PASS_POINTS];
   real pass_i   [PASS_POINTS];
-  int  pass_points     = 0;
-  real pass_lambda     = 0.8;
-  real pass_vsd        = 0.3;
+  int  pass_points             = 0;
+  real pass_lambda             = 0.8;
+  real pass_vsd                = 0.3;
 
-  real c_y             = 8e-12;
-  real c_follow        = 5e-12;
-  real c_c             = 20e-12;
-  real slew_fall       = 50e6;
-  real slew_rise       = 50e6;
+  real c_y                     = 8e-12;
+  real c_follow                = 5e-12;
+  real c_c                     = 20e-12;
+  real slew_fall               = 50e6;
+  real slew_rise               = 50e6;
 
-  real tail_fixed      = 0.1e-6;
-  real tail_per_load   = 1.0 / 5760.0;
-  real tail_boost      = 20e-6;
-  real n_pair          = 1.3;
+  real tail_fixed              = 0.1e-6;
+  real tail_per_load           = 1.0 / 5760.0;
+  real tail_boost              = 20e-6;
+  real n_pair                  = 1.3;
 
-  real ff_gain         = 1.0;
+  real ff_gain                 = 1.0;
 
-  real k_ct            = 1e-12;
-  real f_detector      = 3e6;
-  real k_ct_heavy      = 1e-12;
-  real f_detector_heavy = 3e6;
-  real load_light      = 0.1e-3;
-  real load_heavy      = 10e-3;
-  real f_mirror        = 1e9;
-  real f_feedback      = 1e9;
+  real k_ct                    = 1e-12;
+  real f_detector              = 3e6;
+  real k_ct_heavy              = 1e-12;
+  real f_detector_heavy        = 3e6;
+  real load_light              = 0.1e-3;
+  real load_heavy              = 10e-3;
+  real f_mirror                = 1e9;
+  real f_feedback              = 1e9;
 
   real droop_v  [DROOP_POINTS];
   real pull_i   [DROOP_POINTS];
   real push_i   [DROOP_POINTS];
-  int  droop_points    = 0;
-  real tau_average     = 4e-6;
-  real tau_pull        = 2e-9;
+  int  droop_points            = 0;
+  real tau_average             = 4e-6;
+  real tau_pull                = 2e-9;
 
   // ---------------------------------------------------------------------------
   // Default curves
@@ -143,35 +143,35 @@ module devcoreldo_model #(
     end
     else if ($sscanf(name, "pull_i_%d", index) == 1 && index < DROOP_POINTS) pull_i[index] = value;
     else if ($sscanf(name, "push_i_%d", index) == 1 && index < DROOP_POINTS) push_i[index] = value;
-    else if (name == "temp_c"       ) temp_c = value;
-    else if (name == "vr_v"         ) vr = value;
-    else if (name == "amp_offset_v" ) amp_offset = value;
-    else if (name == "cmp_offset_v" ) cmp_offset = value;
-    else if (name == "c_out_f"      ) c_out = value;
-    else if (name == "r_divider_ohm") r_divider = value;
-    else if (name == "iq_a"         ) iq = value;
-    else if (name == "pass_vsd_v"     ) pass_vsd = value;
-    else if (name == "pass_lambda"  ) pass_lambda = value;
-    else if (name == "c_y_f"        ) c_y = value;
-    else if (name == "c_follow_f"   ) c_follow = value;
-    else if (name == "c_c_f"        ) c_c = value;
-    else if (name == "slew_fall_vps") slew_fall = value;
-    else if (name == "slew_rise_vps") slew_rise = value;
-    else if (name == "tail_fixed_a" ) tail_fixed = value;
-    else if (name == "tail_per_load") tail_per_load = value;
-    else if (name == "tail_boost_a" ) tail_boost = value;
-    else if (name == "n_pair"       ) n_pair = value;
-    else if (name == "ff_gain"        ) ff_gain = value;
-    else if (name == "k_ct_f"       ) k_ct = value;
-    else if (name == "f_detector_hz") f_detector = value;
-    else if (name == "k_ct_heavy_f" ) k_ct_heavy = value;
+    else if (name == "temp_c"             ) temp_c = value;
+    else if (name == "vr_v"               ) vr = value;
+    else if (name == "amp_offset_v"       ) amp_offset = value;
+    else if (name == "cmp_offset_v"       ) cmp_offset = value;
+    else if (name == "c_out_f"            ) c_out = value;
+    else if (name == "r_divider_ohm"      ) r_divider = value;
+    else if (name == "iq_a"               ) iq = value;
+    else if (name == "pass_vsd_v"         ) pass_vsd = value;
+    else if (name == "pass_lambda"        ) pass_lambda = value;
+    else if (name == "c_y_f"              ) c_y = value;
+    else if (name == "c_follow_f"         ) c_follow = value;
+    else if (name == "c_c_f"              ) c_c = value;
+    else if (name == "slew_fall_vps"      ) slew_fall = value;
+    else if (name == "slew_rise_vps"      ) slew_rise = value;
+    else if (name == "tail_fixed_a"       ) tail_fixed = value;
+    else if (name == "tail_per_load"      ) tail_per_load = value;
+    else if (name == "tail_boost_a"       ) tail_boost = value;
+    else if (name == "n_pair"             ) n_pair = value;
+    else if (name == "ff_gain"            ) ff_gain = value;
+    else if (name == "k_ct_f"             ) k_ct = value;
+    else if (name == "f_detector_hz"      ) f_detector = value;
+    else if (name == "k_ct_heavy_f"       ) k_ct_heavy = value;
     else if (name == "f_detector_heavy_hz") f_detector_heavy = value;
-    else if (name == "load_light_a" ) load_light = value;
-    else if (name == "load_heavy_a" ) load_heavy = value;
-    else if (name == "f_mirror_hz"  ) f_mirror = value;
-    else if (name == "f_feedback_hz") f_feedback = value;
-    else if (name == "tau_pull_s"     ) tau_pull = value;
-    else if (name == "tau_average_s") tau_average = value;
+    else if (name == "load_light_a"       ) load_light = value;
+    else if (name == "load_heavy_a"       ) load_heavy = value;
+    else if (name == "f_mirror_hz"        ) f_mirror = value;
+    else if (name == "f_feedback_hz"      ) f_feedback = value;
+    else if (name == "tau_pull_s"         ) tau_pull = value;
+    else if (name == "tau_average_s"      ) tau_average = value;
     else set_figure = 0;
   endfunction
 
@@ -195,17 +195,14 @@ module devcoreldo_model #(
   function automatic real pass_current(real vsg, real vsd);
     int n;
     real share;
-    real slope;
     real swept;
     real knee;
     if (vsg <= pass_vsg[0]) begin
-      slope     = 1.0 / (n_pair * thermal_voltage());
-      swept     = pass_i[0] * $exp((vsg - pass_vsg[0]) * slope);
+      swept = pass_i[0] * $exp((vsg - pass_vsg[0]) / (n_pair * thermal_voltage()));
     end else begin
       for (n = 1; n < pass_points - 1 && vsg > pass_vsg[n]; n++);
-      slope     = ($ln(pass_i[n]) - $ln(pass_i[n - 1])) / (pass_vsg[n] - pass_vsg[n - 1]);
-      share     = (vsg - pass_vsg[n - 1]) / (pass_vsg[n] - pass_vsg[n - 1]);
-      swept     = $exp($ln(pass_i[n - 1]) + share * ($ln(pass_i[n]) - $ln(pass_i[n - 1])));
+      share = (vsg - pass_vsg[n - 1]) / (pass_vsg[n] - pass_vsg[n - 1]);
+      swept = $exp($ln(pass_i[n - 1]) + share * ($ln(pass_i[n]) - $ln(pass_i[n - 1])));
     end
     knee = 4.0 * thermal_voltage();
     return swept * drain_factor(vsd, knee) / drain_factor(pass_vsd, knee);
@@ -287,11 +284,12 @@ module devcoreldo_model #(
     i_pass = en ? pass_current(vin - y, vin - vout) : 0.0;
     dvout  = (i_pass - iload * vout / (vout + 0.05) - vout / r_divider) * dt / c_out;
 
-    // stage 1, tail proportional to the load and growing with the error
+    // stage 1: its tail is proportional to the load and grows smoothly with
+    // the error towards the assist's boost; FB line and mirror are lags
     feedback = feedback + (ratio[code] * vout - feedback) * lag(f_feedback, dt);
     error    = feedback - (vr + amp_offset);
-    i_tail = tail_fixed + tail_per_load * i_pass + tail_boost * (1.0 - 1.0 / $cosh(error / 0.1));
-    i_slow = i_slow + (i_tail * $tanh(error / (2.0 * n_pair * thermal_voltage())) - i_slow) * lag(f_mirror, dt);
+    i_tail   = tail_fixed + tail_per_load * i_pass + tail_boost * (1.0 - 1.0 / $cosh(error / 0.1));
+    i_slow   = i_slow + (i_tail * $tanh(error / (2.0 * n_pair * thermal_voltage())) - i_slow) * lag(f_mirror, dt);
 
     // fast path through C_T and the detector's pole, both tracking the load
     i_fast_target = by_load(k_ct, k_ct_heavy, i_pass) * (vout - vout_last) / dt;

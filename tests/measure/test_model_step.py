@@ -64,7 +64,7 @@ def session_log(pull_at_rest=-2e-6, push_at_rest=1e-10):
     for n, droop in enumerate(model_step.DROOPS):
         lines.append(f"droop_currents {droop:.2f} {pull_at_rest - 1e-5 * n} {push_at_rest + 1e-6 * n}")
     lines += [f"divider_ratio {code} {0.93 - 0.004 * code}" for code in range(32)]
-    lines += ["tau_average_s = 4.5E-06", "tau_pull_s = 3e-9", "stage2_sink_a = 4e-4", "stage2_source_a = 3e-5",
+    lines += ["tau_average_s = 4.5E-06", "tau_pull_s = 3e-9", "tail_boost_a = 1e-6", "stage2_sink_a = 4e-4", "stage2_source_a = 3e-5",
               "r_divider_ohm = 2.4e5",
               "y_capacitance_core_f = 2e-12", "y_capacitance_droop_f = 6e-12"]
     return "\n".join(lines)

@@ -368,10 +368,17 @@ only the search's end point is judged there.
 | Stage 2's slew limits in both directions | ldo_core with its gate driven to either rail and Y held |
 | Droop path's pull on Y and push into X, their response time, its average | steps of VS into ldo_droop with Y and X held |
 | Stage 1's transconductance at 0.1 and 10 mA, the fast path's k C_T and detector pole at both loads, mirror and FB-line poles | the poles deck at 0.1 and 10 mA |
+| Boost of stage 1's tail at a large error | ldo_assist with FB 0.3 V under VR |
 | Divider ratios and resistance | DC of ldo_divider |
 | Quiescent current | VIN current at the operating point of the poles deck at 0.1 mA |
 | Gain from VIN to Y with FB held | the PSRR deck at 10 mA |
 | Comparator and amplifier offsets (model_trim) | one ngspice session per seed: the amplifier loop at DC and a bisection of the comparator's trip |
+
+Two of the model's figures are not block runs. Stage 1's slope factor, which
+sets its tail current from its measured transconductance, is taken as 1.3, a
+weak-inversion estimate. The assist's boost, which the circuit switches in
+outside a window of FB, grows smoothly with the error in the model, so that
+the model has no threshold.
 
 The model's undershoot on the 0.1 to 10 mA step is held against the
 transistor load step of the same run by the row `model_undershoot_agreement`
