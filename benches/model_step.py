@@ -25,8 +25,9 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LOADS = {"light": 100e-6, "heavy": 10e-3}
 DROOPS = [0.01 * n for n in range(21)]
-T_RISE = 50e-6            # edges of model_step.sp and of the model's testbench
+T_RISE = 50e-6            # edges of model_step.sp
 T_HOLD = 12e-6
+MODEL_RISE = 150e-6       # first edge of the model's testbench, after its slower settling
 SLOPE_FACTOR = 1.3        # stage 1's slope factor in weak inversion, for its tanh
 BOLTZMANN_Q = 8.617333e-5
 
@@ -510,11 +511,11 @@ def main():
     model = {name: figure(model_run.stdout, f"model_{name}")
              for name in ("undershoot_mv", "overshoot_mv", "vout_light_v")}
 
-    for source, path in (("transistor", folder / "transistor_waves.txt"), ("model", folder / "model_waves.txt")):
+    for found, path, rise in ((transistor, folder / "transistor_waves.txt", T_RISE),
+                              (model, folder / "model_waves.txt", MODEL_RISE)):
         samples = vout_samples(path)
-        found = transistor if source == "transistor" else model
-        found["recovery_step_us"] = recovery_us(samples, T_RISE, T_RISE + T_HOLD)
-        found["recovery_release_us"] = recovery_us(samples, T_RISE + T_HOLD, T_RISE + 2 * T_HOLD)
+        found["recovery_step_us"] = recovery_us(samples, rise, rise + T_HOLD)
+        found["recovery_release_us"] = recovery_us(samples, rise + T_HOLD, rise + 2 * T_HOLD)
 
     for name in ("vout_light_v", "undershoot_mv", "overshoot_mv", "recovery_step_us", "recovery_release_us"):
         print(f"transistor_{name} = {transistor[name]:.6g}")

@@ -6,12 +6,14 @@
 
 module tb_model_step;
 
+  // The model has none of the circuit's start-up aids and settles slowly at
+  // light load, so its step comes 150 us after EN, not 50 us as on transistors
   localparam real I_LOW   = 0.1e-3;
   localparam real I_HIGH  = 10e-3;
-  localparam real T_RISE  = 50e3;
+  localparam real T_RISE  = 150e3;
   localparam real T_HOLD  = 12e3;
   localparam real T_EDGE  = 100.0;
-  localparam real T_STEP  = 0.05;
+  localparam real T_STEP  = 0.1;
 
   logic       en     = 1'b0;
   logic       strobe = 1'b0;

@@ -24,6 +24,10 @@ Result: 117.7 mV against 115.3 mV at tt (2.1% apart) and 135.9 mV against 129.1 
 
 The model's pass current then took its slope against VSD from tanh(VSD / VDSAT) with VDSAT = 2 I / gm, on top of the slope that the second DC sweep measures. At 10 mA that counted the drain conductance twice, and the model's own loop crossed at 0.8 MHz against the transistors' 41 MHz. With the knee of the tanh at 4 UT, the measured slope alone sets gds at the sweep's VSD. The rows after this change, from model_step runs of all three corners: 3.4% at tt (119.1 against 115.3 mV), 2.8% at ss_cold (111.7 against 114.9 mV) and 7.9% at ff_hot (139.3 against 129.1 mV). The model's loop crosses at 1.6 to 2.0 MHz at 0.1 mA and 35 to 39 MHz at 10 mA, against 1.9 to 3.3 MHz and 38 to 41 MHz in the transistor loop tables of the run of commit 2adf145.
 
+## After the attempts: the tail's boost and the model's settling
+
+The boost of stage 1's tail had been the plan's 20 uA. A block run of ldo_assist with FB 0.3 V under VR measures 1.0 uA at tt and 0.76 uA at ss_cold, and the model now takes that. With it the model had not settled 50 us after EN at ss_cold (VOUT 1.1967 V and still rising), because it has none of the circuit's start-up aids, and its undershoot read 147.9 mV against 114.9 mV (28.7%). The model's testbench now steps 150 us after EN, at a fixed step of 0.1 ns. Run on the same block figures, the model then gives 119.2 mV at tt, 111.5 mV at ss_cold and 139.5 mV at ff_hot.
+
 ## What the model still leaves out
 
 The model returns to 2% within 0.1 to 1.2 us after either edge, while the transistors take 5.4 to 12 us in the same runs. The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
