@@ -400,5 +400,5 @@ the loop bench of the same run (section 9).
 | Phase margin at 0.1 mA, transistors / model | 96.2 / 90.8 deg | 132.8 / 90.0 deg | 85.6 / 93.4 deg |
 | Phase margin at 10 mA, transistors / model | 94.3 / 100.5 deg | 105.2 / 97.6 deg | 89.4 / 109.0 deg | The model has no state for
 the ring after a step, the shelf below the final level, or the slow return
-after a release, which the transistors show. Its recovery after either edge
-is therefore well under the transistors' and is printed only for comparison.
+after a release, which the transistors show, so its recovery is printed
+only for comparison and is not a figure of the macro.

@@ -30,4 +30,4 @@ The boost of stage 1's tail had been the plan's 20 uA. A block run of ldo_assist
 
 ## What the model still leaves out
 
-The model returns to 2% within 0.1 to 1.2 us after either edge, while the transistors take 5.4 to 12 us in the same runs. The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
+In the model_step runs of commit cc96d95 the model returns to 2% within 0.1 to 0.4 us after the step, while the transistors take 6.6 to 7.5 us, and within 4.3 to 7.0 us after the release, against 5.4 to 12 us. The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
