@@ -71,9 +71,9 @@ step, supply rejection, loop gain and trim.
 
 The table below gives, for every row, the worst figure over the corners and
 loads at which the row is held. Every figure comes from the whole sign-off run
-of CI on 2026-12-26 (`.ci/run` on a clean clone of commit d6a1774 with an
-empty HOME, which ran `signoff run signoff/devcoreldo.toml` in 2852 s on 8
-cores, 1845 s of rows and 1007 s of planted faults; the whole of `.ci/run` took
+of CI on 2026-12-26 (`.ci/run` on a clean clone of commit b9a38de with an
+empty HOME, which ran `signoff run signoff/devcoreldo.toml` in 2837 s on 8
+cores, 1863 s of rows and 974 s of planted faults; the whole of `.ci/run` took
 49 min). That is well over the 30 minutes that CI aims at: the 200 seeds of
 model_trim and the planted divider fault, which reruns those 200 seeds at a
 lower parallelism, add about 20 minutes. In that run every bench simulated
@@ -84,7 +84,7 @@ figures of the same run. The corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN
 1.5 V, -20 C) and ff_hot (VIN 1.8 V, 100 C), each with the VIN that the row
 names. The verdict of that run was SIGNOFF OPEN: everything that failed
 stands in `signoff/pending`. Every transistor figure equals that of the
-earlier runs of commits 60e9654 and 2adf145. The datasheet (doc/datasheet.md)
+earlier runs of commits 60e9654, 2adf145 and d6a1774. The datasheet (doc/datasheet.md)
 gives the same rows with their views and benches.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -105,7 +105,7 @@ gives the same rows with their views and benches.
 | Unknown outputs after reset | 0 | 0 | Icarus | met |
 | Model: VOUT after trim, mean and 3 sigma of 200 seeds | -18 to 18 mV | -9.26 to 3.25 mV | tt, 1 mA, VIN 1.5 V | met |
 | Model: VOUT at code 16, mean and 3 sigma of 200 seeds (stretch) | reported | -5.50 to 5.32 mV | tt, 1 mA, VIN 1.5 V | reported |
-| Model undershoot against the transistors | at most 15% | 7.9% | ff_hot, VIN 1.5 V | met |
+| Model undershoot against the transistors | at most 15% | 8.1% | ff_hot, VIN 1.5 V | met |
 | Failed checks of the logic bench around the model | 0 | 0 | Icarus | met |
 | Route violations of the trim logic | 0 | 0 | OpenROAD flow | met |
 | Setup and hold slack, slow corner, 5% derate | at least 0 ns | 598.43 and 0.305 ns | slow Liberty | met |
