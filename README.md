@@ -128,6 +128,7 @@ gives the same rows with their views and benches.
 | Step 15 us after enable (project) | at most 150 mV | 1154.8 mV | tt, VIN 1.5 V; not in regulation at ff_hot, VIN 1.5 V | missed |
 | Ripple in the last 5 us of each hold (project) | at most 5 mV | 244.3 mV | tt, VIN 1.8 V | missed |
 | Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | every corner | met |
+| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1918 to 1.2022 V (whole sign-off run of commit 2adf145; the row was left out of the runs of d6a1774 and b9a38de and is restored) | tt, 10 mA | met |
 | Model: seeds whose search ends at code 0 or 31 (project) | 0 | 0 of 200 | tt, 1 mA, VIN 1.5 V | met |
 
 The drawn core passes its own configuration, `signoff/ldo_core.toml`, with
@@ -157,8 +158,8 @@ contain.
 The waves of the load step and of the start-up at the three corners, drawn
 from the same run, are doc/loadstep.png and doc/startup.png. The waves of all
 four load edges at both VINs and of the start-up at zero load were also read
-from the whole sign-off run of commit b3d7e5e (the same figures in every row) by a
-short script outside the project. They show faults that the rows read only
+from the whole sign-off runs of commits b3d7e5e and b9a38de (the same figures
+in every row) by a short script outside the project. They show faults that the rows read only
 in part:
 
 - After the step to 10 mA, VOUT rings for about 1 us at tt and ss_cold and

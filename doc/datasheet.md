@@ -401,4 +401,6 @@ the loop bench of the same run (section 9).
 | Phase margin at 10 mA, transistors / model | 94.3 / 100.5 deg | 105.2 / 97.6 deg | 89.4 / 109.0 deg |
 the ring after a step, the shelf below the final level, or the slow return
 after a release, which the transistors show, so its recovery is printed
-only for comparison and is not a figure of the macro.
+only for comparison and is not a figure of the macro. Its overshoot right
+after the step's undershoot is also some 70 to 100 mV above the transistors'
+in the same runs.

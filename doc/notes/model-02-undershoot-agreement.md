@@ -31,3 +31,5 @@ The boost of stage 1's tail had been the plan's 20 uA. A block run of ldo_assist
 ## What the model still leaves out
 
 In the model_step runs of commit cc96d95 the model returns to 2% within 0.1 to 0.4 us after the step, while the transistors take 6.6 to 7.5 us, and within 4.3 to 7.0 us after the release, against 5.4 to 12 us. The model has no state for the ring after the step, the shelf below the final level, or the slow return after the release (DR-14, DR-15 of the design review), so its recovery is not a prediction of the circuit's.
+
+The waves of the same runs show one more difference. Right after the undershoot, the model's VOUT rises to 1.372 V at tt, 1.329 V at ss_cold and 1.419 V at ff_hot, against 1.284, 1.256 and 1.317 V on transistors, and then returns to 1.2 V within a few hundred nanoseconds, where the transistors ring and sit 40 to 60 mV low for microseconds.
