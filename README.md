@@ -71,10 +71,10 @@ step, supply rejection, loop gain and trim.
 
 The table below gives, for every row, the worst figure over the corners and
 loads at which the row is held. Every figure comes from the whole sign-off run
-of CI on 2026-12-26 (`.ci/run` on a clean clone of commit b9a38de with an
-empty HOME, which ran `signoff run signoff/devcoreldo.toml` in 2837 s on 8
-cores, 1863 s of rows and 974 s of planted faults; the whole of `.ci/run` took
-49 min). That is well over the 30 minutes that CI aims at: the 200 seeds of
+of CI on 2026-12-26 (`.ci/run` on a clean clone of commit cc8605e with an
+empty HOME, which ran `signoff run signoff/devcoreldo.toml` in 3100 s on 8
+cores, 2078 s of rows and 1022 s of planted faults; the whole of `.ci/run` took
+about 55 min). That is well over the 30 minutes that CI aims at: the 200 seeds of
 model_trim and the planted divider fault, which reruns those 200 seeds at a
 lower parallelism, add about 20 minutes. In that run every bench simulated
 the drawn core ldo_core from its extraction and every other block from its
@@ -84,7 +84,7 @@ figures of the same run. The corners are tt (VIN 1.65 V, 27 C), ss_cold (VIN
 1.5 V, -20 C) and ff_hot (VIN 1.8 V, 100 C), each with the VIN that the row
 names. The verdict of that run was SIGNOFF OPEN: everything that failed
 stands in `signoff/pending`. Every transistor figure equals that of the
-earlier runs of commits 60e9654, 2adf145 and d6a1774. The datasheet (doc/datasheet.md)
+earlier runs of commits 60e9654, 2adf145, d6a1774 and b9a38de. The datasheet (doc/datasheet.md)
 gives the same rows with their views and benches.
 
 | Row | Limit | Worst figure | Where | Status |
@@ -128,7 +128,7 @@ gives the same rows with their views and benches.
 | Step 15 us after enable (project) | at most 150 mV | 1154.8 mV | tt, VIN 1.5 V; not in regulation at ff_hot, VIN 1.5 V | missed |
 | Ripple in the last 5 us of each hold (project) | at most 5 mV | 244.3 mV | tt, VIN 1.8 V | missed |
 | Comparator kick shift (project) | at most 0.5 mV | 0.02 mV | every corner | met |
-| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1918 to 1.2022 V (whole sign-off run of commit 2adf145; the row was left out of the runs of d6a1774 and b9a38de and is restored) | tt, 10 mA | met |
+| VOUT at mid code, mean and 3 sigma of 30 seeds (project) | 1.12 to 1.28 V | 1.1918 to 1.2022 V | tt, 10 mA | met |
 | Model: seeds whose search ends at code 0 or 31 (project) | 0 | 0 of 200 | tt, 1 mA, VIN 1.5 V | met |
 
 The drawn core passes its own configuration, `signoff/ldo_core.toml`, with

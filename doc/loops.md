@@ -4,7 +4,7 @@
 
 ## 1. Crossover and phase margin
 
-The table below gives the crossover frequency and phase margin of each of the four loops of the regulator at every corner and load that its bench runs. The figures come from the schematic with the drawn core extracted, from whole sign-off run of CI on 2026-12-26 (`.ci/run` on a clean clone of commit b9a38de). The regulator loop is broken at the output sense node, the inner loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and the tracking loop in the sense line. "Not run" marks a load that the bench does not run, and "no crossover" a loop whose gain stays under 1.
+The table below gives the crossover frequency and phase margin of each of the four loops of the regulator at every corner and load that its bench runs. The figures come from the schematic with the drawn core extracted, from whole sign-off run of CI on 2026-12-26 (`.ci/run` on a clean clone of commit cc8605e). The regulator loop is broken at the output sense node, the inner loop (stage 2, follower and C_C) at the stage-2 gate, the follower at its shunt gate, and the tracking loop in the sense line. "Not run" marks a load that the bench does not run, and "no crossover" a loop whose gain stays under 1.
 
 | Corner | Load | Regulator loop | Inner loop | Follower | Tracking loop |
 |---|---|---|---|---|---|
