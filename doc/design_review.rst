@@ -249,3 +249,8 @@ whether its test exists and whether the fault is fixed.
      - fatal for the revised structure
      - Seven attempts with linear and bounded paths undershot by 257 to 1137 mV or lost their margin at one load or another (design note on the revised loop structure). The present circuit meets the row only through its droop path. An integrating path needs less bandwidth, about 18 MHz, but it must move X at C_C times 2 to 4 mV/ns (4 to 20 uA at C_C of 2 to 5 pF) from an error of about 110 mV at the start of the edge, where the zero-load margin caps stage 1's tail at about 0.1 uA; a weak-inversion pair gives e to the power 110 mV over n U_T, about 20 times its tail, so 2 uA (hand estimates in the same note). Open; decided outside the circuit.
      - Development runs of the loadstep and loop benches on a local branch, tt; not CI runs.
+   * - T-2
+     - EN high through a 50 us VIN ramp, or VIN moved across its range, leaves VOUT out of regulation.
+     - serious
+     - Not fixed; EN must stay low until VIN is up, and VIN steady.
+     - Runs outside the benches.

@@ -31,10 +31,10 @@ its 5 pF from VS to Y takes part in the loops (design values of the cell).
 
 While EN is low, ldo_start holds the pass gate at VIN. It decodes the enable
 again on VIN and releases the hold only when the level shifter's outputs are
-both driven (ENH high and ENHB low), so that a shifter whose VDDL is absent or
-whose VIN is still ramping reads as disabled. The droop path's pull-down and
-push wait for the same decoded enable, and VOUT is discharged to VSS while it
-is low. After enable, X is held for about 2 us
+both driven (ENH high and ENHB low), so that a shifter whose VDDL is absent
+reads as disabled. EN must be held low until VIN is up. The droop path's
+pull-down and push wait for the same decoded enable, and VOUT is discharged to
+VSS while it is low. After enable, X is held for about 2 us
 while the bias settles, and the amplifier's reference then ramps from 0 V to
 VREF through an RC of 2.5 us. The stage-1 tail gains 1 uA while FB is more than
 125 mV low or about 47 mV high (thresholds set by the W/L ratios of two
@@ -193,7 +193,7 @@ The macro has the following ports. Logic levels are those of VDDL.
 | VDDL | supply | 1.2 V +-10% | logic and level-shifter supply |
 | VREF | input | 1.1 V | reference, drives gates only |
 | TRIM_REF | input | 1.2 V | trim target |
-| EN | input | logic | enables bias, amplifier and pass device; reads low while VDDL is absent |
+| EN | input | logic | enables bias, amplifier and pass device; reads low while VDDL is absent; hold low until VIN is up |
 | RST_N | input | logic | clears the code to 16 and rearms the search; hold low until VIN is up |
 | CLK | input | logic, 1 MHz | trim logic and comparator clock |
 | OVR | input | logic | applies OVR_CODE and holds or abandons the search |

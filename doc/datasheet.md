@@ -54,7 +54,7 @@ The macro has the following ports. Logic levels are those of VDDL.
 | VDDL          | supply    | 1.2 V ±10%   | logic and level-shifter supply                                   |
 | VREF          | input     | 1.1 V        | reference, drives gates only                                     |
 | TRIM_REF      | input     | 1.2 V        | trim target                                                      |
-| EN            | input     | logic        | enables bias, amplifier and pass device; reads low without VDDL  |
+| EN            | input     | logic        | enables bias, amplifier and pass device; reads low without VDDL; hold low until VIN is up |
 | RST_N         | input     | logic        | clears the code to 16 and rearms the search                      |
 | CLK           | input     | logic, 1 MHz | trim logic and comparator clock                                  |
 | OVR           | input     | logic        | applies OVR_CODE and holds or abandons the search                |
@@ -62,7 +62,7 @@ The macro has the following ports. Logic levels are those of VDDL.
 | TRIM_DONE     | output    | logic        | the search has finished                                          |
 | TRIM_CODE[4:0]| output    | logic        | code applied to the tap mux                                      |
 
-RST_N must be held low until VIN is up. The testbenches drive VREF and
+RST_N and EN must be held low until VIN is up. The testbenches drive VREF and
 TRIM_REF through 10 kOhm, VDDL through 2 Ohm and CLK through 100 Ohm with 1 ns
 edges.
 
@@ -72,10 +72,10 @@ The macro is specified under the following conditions.
 
 | Parameter               | Range                    |
 |-------------------------|--------------------------|
-| VIN                     | 1.5 to 1.8 V             |
+| VIN                     | 1.5 to 1.8 V, steady (section 7) |
 | VDDL                    | 1.08 to 1.32 V           |
 | Junction temperature    | -20 to 100 C             |
-| Load current            | 0.1 to 10 mA, and zero load |
+| Load current            | 0.1 to 10 mA. At zero load only the quiescent current is specified, and VOUT is not held in regulation there (section 4). |
 | Load step               | 0.1 to 10 mA in 100 ns   |
 | Output capacitance      | 100 pF on chip, cap_cmim |
 | VREF, TRIM_REF          | 1.1 V, 1.2 V             |
@@ -242,8 +242,9 @@ kept in the generated page of model sweeps (doc/model_sweeps.md).
 
 While EN is low, ldo_start holds the pass gate at VIN and VOUT is discharged
 to VSS. The enable is decoded again on VIN and released only when the level
-shifter drives both of its outputs, so EN reads as low while VDDL is absent or
-VIN is still ramping. After enable, X is held for about 2 us while the bias
+shifter drives both of its outputs, so EN reads as low while VDDL is absent.
+With EN high through a 50 us VIN ramp, VOUT has failed to come into regulation
+at 12 kOhm at ff_hot. After enable, X is held for about 2 us while the bias
 settles, and the amplifier's reference then ramps from 0 V to VREF through an
 RC of 2.5 us (design values of ldo_assist, not measured). The trim search then
 starts as in section 5.
@@ -263,8 +264,11 @@ corner. The rows `undershoot`, `release_overshoot`, `recovery_us`,
 
 ![Load step and release](loadstep.png)
 
-No line-step transient has been run. The supply rejection of section 8 is the
-only figure of the macro's response to VIN.
+VIN must be steady. Moves of VIN across its range have failed: from 1.5 to
+1.8 V and back in 10 us at 10 mA, and in 100 us at 0.1 mA, VOUT leaves
+regulation at ss_cold and ff_hot. No line-transient row is held, and the
+supply rejection of section 8 is the only figure of the macro's response to
+VIN.
 
 ## 8. Supply rejection
 
