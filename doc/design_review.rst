@@ -252,5 +252,5 @@ whether its test exists and whether the fault is fixed.
    * - T-2
      - EN high through a 50 us VIN ramp, or VIN moved across its range, leaves VOUT out of regulation.
      - serious
-     - Not fixed; EN must stay low until VIN is up, and VIN steady.
-     - Runs outside the benches.
+     - Not fixed; EN low until VIN is up; VIN steady.
+     - Scratch runs of commit 41f542e, outside the benches.

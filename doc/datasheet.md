@@ -244,7 +244,11 @@ While EN is low, ldo_start holds the pass gate at VIN and VOUT is discharged
 to VSS. The enable is decoded again on VIN and released only when the level
 shifter drives both of its outputs, so EN reads as low while VDDL is absent.
 With EN high through a 50 us VIN ramp, VOUT has failed to come into regulation
-at 12 kOhm at ff_hot. After enable, X is held for about 2 us while the bias
+at 12 kOhm at ff_hot: 350 us after the ramp it still oscillated at 7 MHz, 140 mV
+peak to peak about 1.68 V. At tt and ss_cold, ramped to 1.65 and 1.5 V, it
+peaked at 1.39 and 1.49 V and came within 2% 52 and 27 us after the ramp. These
+are scratch runs of commit 41f542e outside the project's benches, with code 16
+held and the schematic with the core extracted. After enable, X is held for about 2 us while the bias
 settles, and the amplifier's reference then ramps from 0 V to VREF through an
 RC of 2.5 us (design values of ldo_assist, not measured). The trim search then
 starts as in section 5.
@@ -264,11 +268,16 @@ corner. The rows `undershoot`, `release_overshoot`, `recovery_us`,
 
 ![Load step and release](loadstep.png)
 
-VIN must be steady. Moves of VIN across its range have failed: from 1.5 to
-1.8 V and back in 10 us at 10 mA, and in 100 us at 0.1 mA, VOUT leaves
-regulation at ss_cold and ff_hot. No line-transient row is held, and the
-supply rejection of section 8 is the only figure of the macro's response to
-VIN.
+VIN must be steady. Moves of VIN across its range have failed at every
+corner. With VIN from 1.5 to 1.8 V in 10 us, held 30 us and back in 10 us at
+10 mA, VOUT moved by up to 180 to 260 mV and stayed more than 18 mV (the trim
+tolerance) from its level for 41 to 55 us. The same move in 100 us kept VOUT
+within 8.3 mV at 10 mA, but at 0.1 mA VOUT moved by up to 66 to 97 mV and
+stayed more than 18 mV away for 211 to 224 us. These are scratch runs of
+commit 41f542e outside the project's benches, with code 16 held, VIN from an
+ideal source and the schematic with the core extracted. No line-transient row
+is held, and the supply rejection of section 8 is the only row on the macro's
+response to VIN.
 
 ## 8. Supply rejection
 
